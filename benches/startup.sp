@@ -1,0 +1,58 @@
+Gibis start-up of both OTA output common modes from a supply ramp
+* ==============================================================================
+* startup.sp  Power-up until both output common modes settle
+* ==============================================================================
+.include $ROOT/circuits/gibis_modulator.spice
+.include $ROOT/benches/sources.spice
+
+xdut vdd 0 ibias vrefp vrefn vrefp_s vrefn_s vin_p vin_n clk intrst bit dclk
++    gibis_modulator
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+* the integrator reset follows the supply up, as it does while rst_n is low
+Vdd    vdd     0 PWL(0 0 2u {vdd})
+Vrst   intrst  0 PWL(0 0 2u {vdd})
+
+.param vin = 0.4
+Vinp   inp_src 0 {vicm+vin/2}
+Vinn   inn_src 0 {vicm-vin/2}
+Rinp   inp_src vin_p 1k
+Rinn   inn_src vin_n 1k
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.save v(xdut.x1_p) v(xdut.x1_n) v(xdut.x2_p) v(xdut.x2_n)
+
+.control
+tran 10n 20u 0 2n
+let cm1 = (v(xdut.x1_p) + v(xdut.x1_n))/2
+let cm2 = (v(xdut.x2_p) + v(xdut.x2_n))/2
+
+* the common modes kick at every phase edge, so each is sampled once a cycle,
+* 2 ns before phi1 rises, and compared with its last sample
+let cycles = 131
+let tlast = 10n + cycles*151.5n - 2n
+meas tran last1 find cm1 at=$&tlast
+meas tran last2 find cm2 at=$&tlast
+let settled = 0
+let k = cycles
+while k > 0
+  let t = 10n + k*151.5n - 2n
+  meas tran s1 find cm1 at=$&t
+  meas tran s2 find cm2 at=$&t
+  if abs(s1 - last1) > 0.02
+    break
+  end
+  if abs(s2 - last2) > 0.02
+    break
+  end
+  let settled = t
+  let k = k - 1
+end
+let settle_us = settled*1e6
+echo "settle_us = $&settle_us"
+.endc
+.end

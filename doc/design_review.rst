@@ -1,0 +1,158 @@
+.. ==============================================================================
+.. design_review.rst  Findings of the design reviews and their cover
+.. ==============================================================================
+
+==========================
+Gibis design review record
+==========================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed once before design work. Each finding below gives the
+case that failed, its severity, the fix taken into the design, and the test or
+run that covers it. A finding whose cover belongs to a later step of the
+project is marked as not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR1
+     - A one-bit second-order loop overloads above about 0.83 Vref, so a unity
+       input gain could not convert the full scale of 1.0 V.
+     - Serious
+     - Input gain 0.8 (four of five Cs1 units sample the input) and
+       code = round(B x 160/255) - 2048.
+     - ``make overrange`` (transistor conversion at +0.95 V at tt). The model
+       sweep over 1.0 V is not yet covered.
+   * - DR2
+     - OTA1 slews on the 0.9 V DAC step, not on the state step. A 20 uA tail
+       left 2.7 time constants of settling and an 11 LSB error at +0.4 V.
+     - Serious
+     - OTA1 tail 60 uA, settling stated as a summing-node residue of 0.1 mV or
+       less per side at the fall of phi2.
+     - Bench ota1_settle at every corner (row ota1_settle_residue).
+   * - DR3
+     - A fixed vcmi of 1.0 V and vcmo of 0.9 V left the lowest output above the
+       level needed at full swing, worst at ff_hot.
+     - Serious
+     - vcmi from a replica of the input pair and tail, vcmo = 1.0 V.
+     - Bench op at every corner (row op_margin).
+   * - DR4
+     - Cs2 returned to vcmi, so OTA2's summing node settled 0.1 V away from
+       vcmi.
+     - Serious
+     - Cs2's input plates return to vcmo in phi2.
+     - Bench op prints ota2_cm_mv.
+   * - DR5
+     - OTA1's input common mode is vcmi + 0.9 V - u_cm, so an input common mode
+       of 1.0 V starves the tail at ss_cold.
+     - Serious
+     - Input common mode is a datasheet condition of 0.9 V +/- 0.1 V, with the
+       tail and the NMOS cascode bias set for it.
+     - Bench op and ota1_ac at u_cm = 0.8 V and 1.0 V (rows op_margin_icm and
+       ota1_gain_icm).
+   * - DR6
+     - A conversion that starts from the operating point carries the unsettled
+       CMFB into 45 % of the decimation weight.
+     - Serious
+     - The sequencer holds the reset while rst_n is low; benches hold rst_n low
+       for 15 us and count only whole conversions after release.
+     - Row startup, and the timing of every conversion bench.
+   * - DR7
+     - A slow reset leaves up to 79 mV of x1, 20 LSB in the next conversion.
+     - Serious
+     - Reset time constant 12 ns or less, reset switches 4.8 kOhm or less on
+       low-threshold devices.
+     - Bench transfer converts +0.75, -0.6 and +0.05 V back to back.
+   * - DR8
+     - Flicker noise of a 30 um2 input pair took the noise total to 35 to
+       40 uV.
+     - Serious
+     - Input pair of 60 um2 or more per device.
+     - Not yet covered (the model's noise figure).
+   * - DR9
+     - A NAND SR latch gives Q = Qb = 1 on a tie, which closed both DAC
+       selects.
+     - Minor
+     - bit and bit_b come from one latch output.
+     - Bench comparator, tie_errors with a zero input.
+   * - DR10
+     - The bit latch and the DAC select closed on the same edge.
+     - Minor
+     - The bit latch closes at phi2 rising, the DAC select acts at phi2d.
+     - Bench comparator, decide_ns and slack_ns with 1 mV at every corner.
+   * - DR11
+     - The vcmo divider's current through the reference source resistance
+       gave a 0.15 % gain error.
+     - Minor
+     - The divider has its own reference pins.
+     - Bench transfer, error at +0.75 V.
+   * - DR12
+     - The ripple sweep varied the cycle alignment, not the edge time within
+       the cycle.
+     - Minor
+     - Sweep of the edge time in 12 steps at tt, ss_hot and ff_hot.
+     - Not yet covered. The ripple bench uses a fixed edge time.
+   * - DR13
+     - +0.4 V sits 0.45 LSB from a rounding boundary.
+     - Minor
+     - The exact value is printed beside the code.
+     - Every conversion bench.
+   * - DR14
+     - An off-by-one in the decimator wraps the 15-bit accumulator at full
+       scale.
+     - Minor
+     - All-ones and all-zeros streams among the decimator's cases.
+     - The cosimulation smoke test. The self-checking bench is not yet built.
+   * - DR15
+     - dclk released the reset late enough to race phi1 at ff_hot.
+     - Minor
+     - dclk rises inside phi2d.
+     - Bench comparator prints dclk_ns at every corner, and the conversion
+       benches run at ff_hot.
+   * - DR16
+     - The CPU time of a conversion was an estimate.
+     - Minor
+     - One conversion timed at ss_cold before the benches were written.
+     - The recorded time in the README.
+   * - DR17
+     - The slew arithmetic of the plan was wrong by a factor of 1.5.
+     - Minor
+     - Budget restated from charge.
+     - As DR2.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification found one more case. It was
+run on the schematic as a block case (bench op and bench ota1_ac at the ends
+of the input common-mode range, at every corner) and as one conversion at
+ss_cold at each end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R2-1
+     - Charge balance on Cs1 puts OTA1's summing nodes at vcmi + 0.9 V - u_cm.
+       At u_cm = 0.8 V the tail rises by 100 mV while the NMOS cascode gate is
+       fixed, so a design accepted with 50 mV of margin at 0.9 V could sit in
+       triode at an allowed input, and every bench drove 0.9 V.
+     - Serious
+     - The NMOS cascode bias is set for a 100 mV rise of the tail, and the
+       benches op and ota1_ac take the input common mode as a parameter.
+     - Rows op_margin_input_cm and ota1_gain_input_cm at 0.8 V and 1.0 V at
+       every corner, and one conversion at ss_cold at each end
+       (ICM_RESULTS).
