@@ -37,7 +37,8 @@ project is marked as not yet covered.
      - Serious
      - OTA1 tail 60 uA, settling stated as a summing-node residue of 0.1 mV or
        less per side at the fall of phi2.
-     - Bench ota1_settle at every corner (row ota1_settle_residue).
+     - Bench ota1_settle at every corner (row ota1_settle_residue, unmet at
+       0.13 to 0.54 mV by a slow common-mode drift, and pending).
    * - DR3
      - A fixed vcmi of 1.0 V and vcmo of 0.9 V left the lowest output above the
        level needed at full swing, worst at ff_hot.
@@ -155,4 +156,5 @@ ss_cold at each end.
        benches op and ota1_ac take the input common mode as a parameter.
      - Rows op_margin_input_cm and ota1_gain_input_cm at 0.8 V and 1.0 V at
        every corner, and one conversion at ss_cold at each end
-       (ICM_RESULTS).
+       (``signoff sim benches/convert.toml convert --corner ss_cold --at vicm=0.8``, and
+       the same at 1.0: code 11469, exact value 11468.55, at +0.4 V in both, schematic).

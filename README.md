@@ -43,7 +43,64 @@ sum of the first 255 decisions of a conversion. Code 8192 is 0 V.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with junction areas
+and estimated wire loads, no layout yet) and names the run that made it. A run
+`signoff sim signoff/gibis.toml BENCH --corner C` is written here as BENCH at C.
+Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C)
+and ff_hot (1.89 V, 85 C). The table lists the specification's rows.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| supply_shift | 4 LSB or less | 0 LSB at every corner | supply at each corner |
+| supply_shift_mismatch | 4 LSB or less | 0 LSB in each of 3 samples | supply at tt, 3 samples |
+| ripple_shift | 4 LSB or less | 0 LSB at every corner | ripple at each corner |
+| ripple_shift_mismatch | 4 LSB or less | 0 LSB in each of 3 samples | ripple at tt, 3 samples |
+| ripple_shift_stretch | 1 LSB or less | 0 LSB at every corner | ripple at each corner |
+| conversion | 16 LSB or less | 0.2 LSB at every corner (code 11469 at +0.4 V) | ripple at each corner |
+| conversion_typical | 16 LSB or less | 1.0 LSB (codes 14337, 3277, 8602) | transfer at tt |
+| analog_power | 360 uW or less | 175.7 uW | transfer at tt |
+| ota1_gain | 66 dB or more | 71.6 dB (ff_hot) to 75.7 dB (ss_cold) | ota1_ac at each corner |
+| ota1_ugb | 20 MHz or more | 104 MHz (ss_hot) to 136 MHz (ss_cold) | ota1_ac at each corner |
+| ota1_phase_margin | 60 deg or more | 77.9 deg to 79.0 deg | ota1_ac at each corner |
+| ota1_cm_phase_margin | 45 deg or more | 82.7 deg to 86.5 deg | ota1_ac at each corner |
+| ota2_phase_margin | 60 deg or more | 83.9 deg to 84.3 deg | ota2_ac at each corner |
+| ota2_cm_phase_margin | 45 deg or more | 73.8 deg to 76.9 deg | ota2_ac at each corner |
+| ota1_offset | sigma 2 mV or less | sigma 0.95 mV | ota1_offset at tt, 30 samples |
+| startup | 10 us or less | 4.25 us (ss_hot) to 6.37 us (ss_cold) | startup at each corner |
+| inl, inl_stretch, noise, model_agreement | | not built yet | model |
+| decimator rows | | not built yet | decimator bench and flow |
+
+The project adds rows of its own for the cases of the design reviews (section 1
+and 2 of the design review record in doc/). Their results are given below.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| ota1_settle_residue | 0.1 mV or less per side | 0.13 mV (ss_hot) to 0.54 mV (ff_hot), unmet | ota1_settle at each corner |
+| op_margin | 50 mV or more | 69.5 mV (ss_hot) to 112.6 mV (ss_cold) | op at each corner |
+| op_margin_input_cm | 50 mV or more | 68.9 mV (ss_hot, 0.8 V) | op at each corner, vicm 0.8 V and 1.0 V |
+| ota1_gain_input_cm | 66 dB or more | 68.6 dB (ff_hot, 0.8 V) | ota1_ac at each corner, vicm 0.8 V and 1.0 V |
+| ota2_input_cm | within 20 mV | -2.1 mV to 8.0 mV | op at each corner |
+| comparator_gap | 2 ns or more | 2.86 ns (ff_hot) to 4.38 ns (ss_hot) | comparator at each corner |
+| comparator_slack | 0 ns or more | 2.61 ns (ff_hot) | comparator at each corner |
+| comparator_tie, comparator_decisions | 0 | 0 | comparator at each corner |
+| dclk_inside_phi2d | 0 ns or more | 1.07 ns (ff_hot) | comparator at each corner |
+
+The summing-node residue misses because the output common mode of OTA1 drifts
+slowly after the DAC step and the summing nodes follow it through Cf1. The
+differential residue is below 1 uV at tt and ff_hot, so the codes do not show
+it. The row stays on the pending list.
+
+Other runs of the design review record are listed below.
+
+| Case | Result | Run |
+|---|---|---|
+| Conversion at +0.95 V (overload edge) | code 15974, exact value 15974.27, line 15974.4 | `make overrange` (tt) |
+| Conversion at input common mode 0.8 V and 1.0 V | code 11469 at +0.4 V in both | `signoff sim benches/convert.toml convert --corner ss_cold --at vicm=0.8` (and 1.0) |
+| CPU time of one conversion | 757 s for 15 us of reset and one conversion, about 9 minutes per conversion | `signoff sim benches/convert.toml convert --corner ss_cold` |
+
+The comparator, the latches and the clock generator draw 63.5 uW at tt in the
+comparator bench (each clock output loaded with 0.2 pF), against 30 uW in the
+plan's power budget. The analog total stays within the plan's 183 uW.
 
 ## 3. Use
 
