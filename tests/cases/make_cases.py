@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# make_cases.py  Writes the wrdata test cases of this folder
+# ==============================================================================
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+NAMES = (["time", "v(xadc.intrst)", "v(xadc.valid)"]
+         + [f"v(xadc.code{b})" for b in range(13, -1, -1)]
+         + [f"v(xadc.count{b})" for b in range(14, -1, -1)])
+TCLK = 151.5e-9
+END1 = 48.8e-6
+END2 = END1 + 256 * TCLK
+EVENTS = [(1e-9, {"intrst": 1}),
+          (10.0e-6, {"intrst": 0}),
+          (END1, {"intrst": 1, "valid": 1, "code": 11469, "count": 21542}),
+          (END1 + TCLK, {"intrst": 0}),
+          (END2, {"intrst": 1, "code": 3277, "count": 8486}),
+          (END2 + TCLK, {"intrst": 0}),
+          (END2 + 256 * TCLK, {"intrst": 1, "code": 9000, "count": 17000})]
+STOP = EVENTS[-1][0] + 40e-9
+
+def values(s):
+    v = [1.8 * s["intrst"], 1.0 * s["valid"]]
+    v += [1.0 * ((s["code"] >> b) & 1) for b in range(13, -1, -1)]
+    v += [1.0 * ((s["count"] >> b) & 1) for b in range(14, -1, -1)]
+    return v
+
+def rows():
+    s = {"intrst": 0, "valid": 0, "code": 0, "count": 0}
+    out = [[0.0] + values(s)]
+    fill = [20e-6, 40e-6, 70e-6]
+    for when, change in EVENTS:
+        while fill and fill[0] < when:
+            out.append([fill.pop(0)] + values(s))
+        out.append([when] + values(s))
+        s = dict(s, **change)
+        out.append([when + 1e-9] + values(s))
+        if when + 60e-9 < STOP:
+            out.append([when + 60e-9] + values(s))
+    out.append([STOP] + values(s))
+    return out
+
+def text(names, data):
+    lines = [" " + " ".join(f"{n:<15s}" for n in names)]
+    for r in data:
+        lines.append(" " + " ".join(f"{v:.8e}" for v in r))
+    return "\n".join(lines) + "\n"
+
+rng = np.random.default_rng(7)
+data = rows()
+code12 = NAMES.index("v(xadc.code12)")
+for r in data:
+    r[code12] = float(rng.uniform(0, 3e-6))   # never rises, numerical dust only
+open(HERE / "wrdata_two_conversions.txt", "w").write(text(NAMES, data))
+
+# garbled: one value unreadable
+g = text(NAMES, data).splitlines()
+g[9] = g[9].replace(g[9].split()[5], "1.0e-0x", 1)
+open(HERE / "wrdata_garbled.txt", "w").write("\n".join(g) + "\n")
+
+# missing column: count3 dropped
+drop = NAMES.index("v(xadc.count3)")
+names2 = [n for i, n in enumerate(NAMES) if i != drop]
+data2 = [[v for i, v in enumerate(r) if i != drop] for r in data]
+open(HERE / "wrdata_missing_count3.txt", "w").write(text(names2, data2))
+
+# no whole conversion: rst_n held, intrst high, valid low throughout
+s = {"intrst": 1, "valid": 0, "code": 0, "count": 0}
+data3 = [[t] + values(s) for t in (0.0, 1e-9, 20e-6, 40e-6)]
+data3[0][1] = 0.0
+open(HERE / "wrdata_held_in_reset.txt", "w").write(text(NAMES, data3))
