@@ -44,17 +44,19 @@ sum of the first 255 decisions of a conversion. Code 8192 is 0 V.
 ## 2. Results
 
 Every figure below comes from the schematic (transistors with junction areas
-and estimated wire loads, no layout yet) and names the run that made it. A run
-`signoff sim signoff/gibis.toml BENCH --corner C` is written here as BENCH at C.
-Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C)
-and ff_hot (1.89 V, 85 C). The table lists the specification's rows.
+and estimated wire loads, no layout yet). Unless a row says otherwise, it was
+made by the whole sign-off run of CI (`signoff run signoff/gibis.toml` in
+`.ci/run`, on a clean clone of commit a2971c2), and the Run column names the
+bench and corners. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C),
+ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The verdict of that run was
+SIGNOFF OPEN. The table lists the specification's rows.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | supply_shift | 4 LSB or less | 0 LSB at every corner | supply at each corner |
 | supply_shift_mismatch | 4 LSB or less | 0 LSB in each of 3 samples | supply at tt, 3 samples |
 | ripple_shift | 4 LSB or less | 0 LSB at every corner | ripple at each corner |
-| ripple_shift_mismatch | 4 LSB or less | 0 LSB in each of 3 samples | ripple at tt, 3 samples |
+| ripple_shift_mismatch | 4 LSB or less | 1 LSB in sample 1, 0 LSB in samples 2 and 3 | ripple at tt, 3 samples |
 | ripple_shift_stretch | 1 LSB or less | 0 LSB at every corner | ripple at each corner |
 | conversion | 16 LSB or less | 0.2 LSB at every corner (code 11469 at +0.4 V) | ripple at each corner |
 | conversion_typical | 16 LSB or less | 1.0 LSB (codes 14337, 3277, 8602) | transfer at tt |
@@ -86,17 +88,20 @@ and 2 of the design review record in doc/). Their results are given below.
 | dclk_inside_phi2d | 0 ns or more | 1.07 ns (ff_hot) | comparator at each corner |
 
 The summing-node residue misses because the output common mode of OTA1 drifts
-slowly after the DAC step and the summing nodes follow it through Cf1. The
-differential residue is below 1 uV at tt and ff_hot, so the codes do not show
-it. The row stays on the pending list.
+slowly after the DAC step and the summing nodes follow it through Cf1. A run of
+the same bench made while designing, which also printed the differential
+residue, gave less than 1 uV at tt and ff_hot, so the codes do not show the
+drift. The row stays on the pending list.
 
-Other runs of the design review record are listed below.
+Other runs of the design review record were made by the commands named in the
+table below.
 
 | Case | Result | Run |
 |---|---|---|
 | Conversion at +0.95 V (overload edge) | code 15974, exact value 15974.27, line 15974.4 | `make overrange` (tt) |
 | Conversion at input common mode 0.8 V and 1.0 V | code 11469 at +0.4 V in both | `signoff sim benches/convert.toml convert --corner ss_cold --at vicm=0.8` (and 1.0) |
 | CPU time of one conversion | 757 s for 15 us of reset and one conversion, about 9 minutes per conversion | `signoff sim benches/convert.toml convert --corner ss_cold` |
+| Whole CI run | about 58 minutes on 8 cores, 53 minutes of it in the spec check | `.ci/run` on a clean clone |
 
 The comparator, the latches and the clock generator draw 63.5 uW at tt in the
 comparator bench (each clock output loaded with 0.2 pF), against 30 uW in the
