@@ -88,10 +88,10 @@ and 2 of the design review record in doc/). Their results are given below.
 | dclk_inside_phi2d | 0 ns or more | 1.07 ns (ff_hot) | comparator at each corner |
 
 The summing-node residue misses because the output common mode of OTA1 drifts
-slowly after the DAC step and the summing nodes follow it through Cf1. A run of
-the same bench made while designing, which also printed the differential
-residue, gave less than 1 uV at tt and ff_hot, so the codes do not show the
-drift. The row stays on the pending list.
+slowly after the DAC step and the summing nodes follow it through Cf1. A
+private variant of the bench, run while designing and not committed, printed
+the differential residue as less than 1 uV at tt and ff_hot, so the codes do
+not show the drift. The row stays on the pending list.
 
 Other runs of the design review record were made by the commands named in the
 table below.
@@ -100,7 +100,7 @@ table below.
 |---|---|---|
 | Conversion at +0.95 V (overload edge) | code 15974, exact value 15974.27, line 15974.4 | `make overrange` (tt) |
 | Conversion at input common mode 0.8 V and 1.0 V | code 11469 at +0.4 V in both | `signoff sim benches/convert.toml convert --corner ss_cold --at vicm=0.8` (and 1.0) |
-| CPU time of one conversion | 757 s for 15 us of reset and one conversion, about 9 minutes per conversion | `signoff sim benches/convert.toml convert --corner ss_cold` |
+| CPU time of one conversion | 757 s for 15 us of reset and one conversion, about 9 minutes per conversion | `benches/convert.sp` at ss_cold through `signoff sim` |
 | Whole CI run | about 58 minutes on 8 cores, 53 minutes of it in the spec check | `.ci/run` on a clean clone |
 
 The comparator, the latches and the clock generator draw 63.5 uW at tt in the
