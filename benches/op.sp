@@ -18,7 +18,7 @@ vrefp   refp_src 0       1.4
 rrefp   refp_src vrefp_s 50
 vrefn   refn_src 0       0.4
 rrefn   refn_src vrefn_s 50
-xbias   vdd 0 ibias vrefp_s vrefn_s vbn vcn vcp vbp vcmi vcmo gibis_bias
+xbias   vdd 0 ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo gibis_bias
 vicm    vicm     0       {vicm}
 
 vphi1   phi1_src   0  0
@@ -31,8 +31,8 @@ rphi2   phi2_src   phi2    50
 rphi2b  phi2b_src  phi2_b  50
 
 xint1 vdd 0 vbn vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum1_p sum1_n x1_p x1_n
-+ sum1_p plate_p plate_p sum1_n plate_n plate_n sum1_p x1_p sum1_n x1_n gibis_int1
-xint2 vdd 0 vbn vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum2_p sum2_n x2_p x2_n
++ sum1_p plate_p plate_p sum1_n plate_n plate_n gibis_int1
+xint2 vdd 0 vbn2 vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum2_p sum2_n x2_p x2_n
 + sum2_p vcmo sum2_n vcmo sum2_p x2_p sum2_n x2_n gibis_int2
 
 vplate  plate_src  0  0.9
@@ -74,7 +74,7 @@ vrefp   refp_src 0       1.4
 rrefp   refp_src vrefp_s 50
 vrefn   refn_src 0       0.4
 rrefn   refn_src vrefn_s 50
-xbias   vdd 0 ibias vrefp_s vrefn_s vbn vcn vcp vbp vcmi vcmo gibis_bias
+xbias   vdd 0 ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo gibis_bias
 vicm    vicm     0       {vicm}
 
 vphi1   phi1_src   0  pulse(0 {vdd} 2n 1n 1n {period/2 - 5n} {period})
@@ -87,8 +87,8 @@ rphi2   phi2_src   phi2    50
 rphi2b  phi2b_src  phi2_b  50
 
 xint1 vdd 0 vbn vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum1_p sum1_n x1_p x1_n
-+ sum1_p plate_p plate_p sum1_n plate_n plate_n sum1_p x1_p sum1_n x1_n gibis_int1
-xint2 vdd 0 vbn vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum2_p sum2_n x2_p x2_n
++ sum1_p plate_p plate_p sum1_n plate_n plate_n gibis_int1
+xint2 vdd 0 vbn2 vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum2_p sum2_n x2_p x2_n
 + top_p bot_p top_n bot_n sum2_p x2_p sum2_n x2_n gibis_int2
 
 vplate  plate_src  0  0.9

@@ -8,14 +8,14 @@
 * ------------------------------------------------------------------------------
 * one integrator in the integration phase
 * ------------------------------------------------------------------------------
-.subckt integration vdd fb_p fb_n sum_p sum_n out_p out_n
+.subckt integration vdd sum_p sum_n out_p out_n sumdc_p sumdc_n drive=0
 ibias   0        ibias   10u
 rbias   ibias    0       10meg
 vrefp   refp_src 0       1.4
 rrefp   refp_src vrefp_s 50
 vrefn   refn_src 0       0.4
 rrefn   refn_src vrefn_s 50
-xbias   vdd 0 ibias vrefp_s vrefn_s vbn vcn vcp vbp vcmi vcmo gibis_bias
+xbias   vdd 0 ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo gibis_bias
 vicm    vicm     0       {vicm}
 
 * phi2 closed, phi1 open
@@ -29,25 +29,25 @@ rphi2   phi2_src   phi2    50
 rphi2b  phi2b_src  phi2_b  50
 
 xdut vdd 0 vbn vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum_p sum_n out_p out_n
-+ fb_p plate_p plate_p fb_n plate_n plate_n fb_p out_p fb_n out_n gibis_int1
++ sum_p plate_p plate_p sum_n plate_n plate_n gibis_int1
 
-* Cs1 bottom plates on the reference, an AC ground
-vplate  plate_src  0  0.9
-rplatep plate_src  plate_p  50
-rplaten plate_src  plate_n  50
+* Cs1 bottom plates on the reference, an AC ground unless the copy drives them
+vplatep plate_src_p  0  dc 0.9 ac {0.5*drive}
+vplaten plate_src_n  0  dc 0.9 ac {-0.5*drive}
+rplatep plate_src_p  plate_p  50
+rplaten plate_src_n  plate_n  50
 
 * wiring and switch junctions of the next stage
 cload_p out_p  0  100f
 cload_n out_n  0  100f
 
-* Bench-only DC fixtures, open above a few hertz. The summing nodes get their
-* DC from a differential feedback fixture at vcmi + 0.9 - v(vicm), and the CMFB
-* node gets vout_cm - vcmo + vbp, which is the charge that the switched
-* capacitors hold in steady state.
+* Bench-only DC fixtures. sumdc is the summing-node DC that a differential
+* feedback at vcmi + 0.9 - v(vicm) would give, and each copy ties it to its
+* summing nodes through an inductor that is open above a few hertz. The CMFB
+* node gets vout_cm - vcmo + vbp, the charge that the switched capacitors hold
+* in steady state.
 esum_p  sumdc_p  0  vol = 'v(vcmi) + 0.9 - v(vicm) + 0.5*(v(out_p) - v(out_n))'
 esum_n  sumdc_n  0  vol = 'v(vcmi) + 0.9 - v(vicm) - 0.5*(v(out_p) - v(out_n))'
-lsum_p  sumdc_p  fb_p  1e9
-lsum_n  sumdc_n  fb_n  1e9
 ecmfb   cmfbdc   0  vol = '0.5*(v(out_p) + v(out_n)) - v(vcmo) + v(vbp)'
 lcmfb   cmfbdc   xdut.cmfb  1e9
 .ends integration
@@ -55,19 +55,53 @@ lcmfb   cmfbdc   xdut.cmfb  1e9
 vdd vdd 0 {vdd}
 
 * ------------------------------------------------------------------------------
-* differential loop, voltage and current injection at the summing nodes
+* OTA gain, closed loop, driven through the Cs1 plates
 * ------------------------------------------------------------------------------
-xvolt vdd fbv_p fbv_n sumv_p sumv_n outv_p outv_n integration
-vinjv_p sumv_p fbv_p dc 0 ac 0.5
-vinjv_n sumv_n fbv_n dc 0 ac -0.5
+xgain vdd sumg_p sumg_n outg_p outg_n dcg_p dcg_n integration drive=1
+lsumg_p dcg_p sumg_p 1e9
+lsumg_n dcg_n sumg_n 1e9
 
-xcurr vdd fbi_p fbi_n sumi_p sumi_n outi_p outi_n integration
-vx_p    fbi_p   ji_p    0
-vx_n    fbi_n   ji_n    0
-vy_p    ji_p    sumi_p  0
-vy_n    ji_n    sumi_n  0
-iinj_p  0  ji_p  dc 0 ac 0.5
-iinj_n  0  ji_n  dc 0 ac -0.5
+* ------------------------------------------------------------------------------
+* differential loop, from the reduced admittances of the summing node and output
+* ------------------------------------------------------------------------------
+* Cf1 joins the summing nodes and outputs inside the cell, so the loop can't
+* be cut. Three copies give the 2x2 admittance between summing node and
+* output with every other node in place: the forward copy has its summing
+* nodes driven, the return copy its outputs held by the forward copy's, and
+* the short copy its summing nodes held at AC ground while its outputs are
+* driven. The loop gain is then taken for the input pair's gm alone, with the
+* passive path through Cf1 kept in the return network, because that path
+* gives the summing-node break a right-half-plane zero at gm/Cf that the
+* closed loop does not have.
+xfwd vdd sumf_p sumf_n outf_p outf_n dcf_p dcf_n integration
+lsumf_p dcf_p   holdf_p  1e9
+lsumf_n dcf_n   holdf_n  1e9
+chldf_p holdf_p 0        1
+chldf_n holdf_n 0        1
+vinj_p  sumf_p  holdf_p  dc 0 ac 0.5
+vinj_n  sumf_n  holdf_n  dc 0 ac -0.5
+
+xret vdd sumr_p sumr_n outr_p outr_n dcr_p dcr_n integration
+lsumr_p dcr_p sumr_p 1e9
+lsumr_n dcr_n sumr_n 1e9
+ehold_p outr_p 0 outf_p 0 1
+ehold_n outr_n 0 outf_n 0 1
+
+xdc vdd sumd_p sumd_n outd_p outd_n dcd_p dcd_n integration
+lsumd_p dcd_p sumd_p 1e9
+lsumd_n dcd_n sumd_n 1e9
+
+xshort vdd sums_p sums_n outs_p outs_n dcs_p dcs_n integration
+lsums_p dcs_p   holds_p  1e9
+lsums_n dcs_n   holds_n  1e9
+chlds_p holds_p 0        1
+chlds_n holds_n 0        1
+vsums_p sums_p  holds_p  dc 0
+vsums_n sums_n  holds_n  dc 0
+eouts_p drvs_p  0        outd_p 0 1
+eouts_n drvs_n  0        outd_n 0 1
+vouts_p outs_p  drvs_p   dc 0 ac 0.5
+vouts_n outs_n  drvs_n   dc 0 ac -0.5
 
 * ------------------------------------------------------------------------------
 * common-mode loop, broken at the CMFB node
@@ -75,32 +109,44 @@ iinj_n  0  ji_n  dc 0 ac -0.5
 * The forward copy has its CMFB node driven through 1 F, the return copy has
 * its outputs held by the forward copy's outputs. The product of the two
 * transfers is the common-mode loop gain.
-xfwd vdd fbf_p fbf_n fbf_p fbf_n outf_p outf_n integration
+xcmf vdd sumc_p sumc_n outc_p outc_n dcc_p dcc_n integration
+lsumc_p dcc_p sumc_p 1e9
+lsumc_n dcc_n sumc_n 1e9
 vcmtest cmtest 0 dc 0 ac 1
-ccmtest cmtest xfwd.xdut.cmfb 1
+ccmtest cmtest xcmf.xdut.cmfb 1
 
-xret vdd fbr_p fbr_n fbr_p fbr_n outr_p outr_n integration
-ehold_p outr_p 0 outf_p 0 1
-ehold_n outr_n 0 outf_n 0 1
+xcmr vdd sumk_p sumk_n outk_p outk_n dck_p dck_n integration
+lsumk_p dck_p sumk_p 1e9
+lsumk_n dck_n sumk_n 1e9
+ekeep_p outk_p 0 outc_p 0 1
+ekeep_n outk_n 0 outc_n 0 1
 
 .control
-save v(sumv_p) v(sumv_n) v(fbv_p) v(fbv_n) v(outv_p) v(outv_n)
-+ i(vx_p) i(vx_n) i(vy_p) i(vy_n)
-+ v(outf_p) v(outf_n) v(xfwd.xdut.cmfb) v(xret.xdut.cmfb)
+save v(sumg_p) v(sumg_n) v(outg_p) v(outg_n)
++ v(sumf_p) v(sumf_n) v(outf_p) v(outf_n) v(sumr_p) v(sumr_n)
++ i(vsums_p) i(vsums_n) i(vouts_p) i(vouts_n)
++ v(outc_p) v(outc_n) v(xcmf.xdut.cmfb) v(xcmr.xdut.cmfb)
 ac dec 40 1 1g
 
 * OTA gain into its load
-let gain = (v(outv_p) - v(outv_n)) / (v(sumv_p) - v(sumv_n))
+let gain = (v(outg_p) - v(outg_n)) / (v(sumg_p) - v(sumg_n))
 let gain_db = db(mag(gain[0]))
 
-* differential loop gain from both injections
-let tv = -(v(fbv_p) - v(fbv_n)) / (v(sumv_p) - v(sumv_n))
-let ti = -(i(vx_p) - i(vx_n)) / (i(vy_p) - i(vy_n))
-let tdiff = (tv*ti - 1) / (tv + ti + 2)
+* reduced admittances, rows summing node (ys, yso) and output (yos, yo), and
+* the loop gain for the input pair's gm with the reciprocal part of yos, which
+* is yso, left in the return network
+let hfwd = (v(outf_p) - v(outf_n)) / (v(sumf_p) - v(sumf_n))
+let hret = (v(sumr_p) - v(sumr_n)) / (v(outf_p) - v(outf_n))
+let yso = -(i(vsums_p) - i(vsums_n))
+let yo = -(i(vouts_p) - i(vouts_n))
+let ys = -yso / hret
+let yos = -hfwd * yo
+let tdiff = yso * (yso - yos) / (ys*yo - yso*yso)
+let aload = ys * (yos - yso) / (ys*yo - yso*yso)
 
 * common-mode loop gain
-let hfwd = 0.5*(v(outf_p) + v(outf_n)) / v(xfwd.xdut.cmfb)
-let hret = v(xret.xdut.cmfb) / (0.5*(v(outf_p) + v(outf_n)))
+let hfwd = 0.5*(v(outc_p) + v(outc_n)) / v(xcmf.xdut.cmfb)
+let hret = v(xcmr.xdut.cmfb) / (0.5*(v(outc_p) + v(outc_n)))
 let tcm = -hfwd * hret
 
 * Each crossing is searched from the top of the sweep down, and each phase is
@@ -110,7 +156,7 @@ let freq = real(frequency)
 let top = length(freq) - 1
 let mid = 160
 
-let curve = mag(gain)
+let curve = mag(aload)
 let k = top
 while (k > 0) and (curve[k-1] < 1)
   let k = k - 1

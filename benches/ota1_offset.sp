@@ -10,7 +10,7 @@ rrefp   refp_src vrefp_s 50
 vrefn   refn_src 0       0.4
 rrefn   refn_src vrefn_s 50
 vdd     vdd      0       {vdd}
-xbias   vdd 0 ibias vrefp_s vrefn_s vbn vcn vcp vbp vcmi vcmo gibis_bias
+xbias   vdd 0 ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo gibis_bias
 
 * ------------------------------------------------------------------------------
 * integration phase
@@ -25,7 +25,7 @@ rphi2   phi2_src   phi2    50
 rphi2b  phi2b_src  phi2_b  50
 
 xdut vdd 0 vbn vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum_p sum_n out_p out_n
-+ sum_p plate_p plate_p sum_n plate_n plate_n sum_p out_p sum_n out_n gibis_int1
++ sum_p plate_p plate_p sum_n plate_n plate_n gibis_int1
 
 vplate  plate_src  0  0.9
 rplatep plate_src  plate_p  50

@@ -14,7 +14,7 @@ vrefp   refp_src 0       1.4
 rrefp   refp_src vrefp_s 50
 vrefn   refn_src 0       0.4
 rrefn   refn_src vrefn_s 50
-xbias   vdd 0 ibias vrefp_s vrefn_s vbn vcn vcp vbp vcmi vcmo gibis_bias
+xbias   vdd 0 ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo gibis_bias
 
 * phi2 closed, phi1 open
 vphi1   phi1_src   0  0
@@ -26,7 +26,7 @@ rphi1b  phi1b_src  phi1_b  50
 rphi2   phi2_src   phi2    50
 rphi2b  phi2b_src  phi2_b  50
 
-xdut vdd 0 vbn vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum_p sum_n out_p out_n
+xdut vdd 0 vbn2 vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum_p sum_n out_p out_n
 + fb_p vcmo fb_n vcmo fb_p out_p fb_n out_n gibis_int2
 
 * Cs2 bottom plates sit on vcmo in this phase, an AC ground through its

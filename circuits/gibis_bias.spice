@@ -1,7 +1,7 @@
 * ==============================================================================
 * gibis_bias.spice  Bias voltages, input replica and vcmo divider
 * ==============================================================================
-.subckt gibis_bias vdd vss ibias vrefp_s vrefn_s vbn vcn vcp vbp vcmi vcmo
+.subckt gibis_bias vdd vss ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo
 
 * ------------------------------------------------------------------------------
 * NMOS reference
@@ -9,6 +9,8 @@
 XMN0   ibias   ibias   vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    ad=11.6   as=11.6   pd=80.58   ps=80.58  $ tail density at 10 uA
 XRF    ibias   vbn     vss  sky130_fd_pr__res_high_po w=0.35 l=100    $ filter on the tail gates
 XCBN   vbn     vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRF2   ibias   vbn2    vss  sky130_fd_pr__res_high_po w=0.35 l=100    $ second integrator's own tail line
+XCBN2  vbn2    vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ------------------------------------------------------------------------------
 * PMOS cascode gate
@@ -58,6 +60,7 @@ XCMO   vcmo    vss     sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ decoupling for th
 * estimated wire loads
 * ------------------------------------------------------------------------------
 CW_vbn   vbn    vss  5f
+CW_vbn2  vbn2   vss  5f
 CW_vcn   vcn    vss  5f
 CW_vcp   vcp    vss  5f
 CW_vbp   vbp    vss  5f

@@ -3,7 +3,6 @@
 * ==============================================================================
 .subckt gibis_int1 vdd vss vbn vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b
 + sum_p sum_n out_p out_n cs_top_p cs_in_p cs_z_p cs_top_n cs_in_n cs_z_n
-+ cf_sum_p cf_out_p cf_sum_n cf_out_n
 
 * ------------------------------------------------------------------------------
 * telescopic OTA
@@ -69,48 +68,49 @@ XCSN3    cs_top_n  cs_in_n   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN4    cs_top_n  cs_in_n   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCSN5    cs_top_n  cs_z_n    sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* Cf1, 20 units per side
-XCFP1    cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP2    cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP3    cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP4    cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP5    cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP6    cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP7    cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP8    cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP9    cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP10   cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP11   cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP12   cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP13   cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP14   cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP15   cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP16   cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP17   cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP18   cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP19   cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFP20   cf_sum_p  cf_out_p  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* Cf1, 20 units per side, inside the cell so that the wire to the input gates
+* is drawn and extracted with it
+XCFP1    sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP2    sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP3    sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP4    sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP5    sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP6    sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP7    sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP8    sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP9    sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP10   sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP11   sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP12   sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP13   sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP14   sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP15   sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP16   sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP17   sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP18   sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP19   sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFP20   sum_p     out_p     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-XCFN1    cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN2    cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN3    cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN4    cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN5    cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN6    cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN7    cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN8    cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN9    cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN10   cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN11   cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN12   cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN13   cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN14   cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN15   cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN16   cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN17   cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN18   cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN19   cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCFN20   cf_sum_n  cf_out_n  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN1    sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN2    sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN3    sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN4    sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN5    sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN6    sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN7    sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN8    sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN9    sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN10   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN11   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN12   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN13   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN14   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN15   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN16   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN17   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN18   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN19   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCFN20   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * ------------------------------------------------------------------------------
 * estimated wire loads
