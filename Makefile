@@ -8,10 +8,11 @@ WORK    := $(BUILD)/cosim
 PYTHON  ?= python3
 VIN     ?= 0.4
 CORNER  ?= tt
+comma   := ,
 
 .PHONY: all test convert overrange clean
 
-all: $(COSIM)
+all: $(COSIM) layout
 
 # vlnggen names its output after a *.v argument and, given only *.sv sources,
 # writes .so and _obj_dir into the working folder. It runs in a folder of its
@@ -34,6 +35,61 @@ convert: $(COSIM)
 # the input beyond the overload edge of a one-bit second-order loop
 overrange: $(COSIM)
 	$(MAKE) convert VIN=0.95 CORNER=tt
+
+# the ripple edge moved through the cycle in 12 steps; the table of shifts is
+# written to build/ripple_sweep/table.md
+.PHONY: ripple-sweep
+RIPPLE_CORNERS ?= tt
+RIPPLE_JOBS    ?= 4
+RIPPLE_SOURCE  ?= commit $(shell git describe --always --dirty 2>/dev/null)
+SWEEP          := $(BUILD)/ripple_sweep
+
+ripple-sweep: $(COSIM)
+	signoff sim signoff/gibis.toml ripple --corner $(RIPPLE_CORNERS) --samples 0 -j $(RIPPLE_JOBS) \
+	    --out $(SWEEP) --at ripple_edge=$$($(PYTHON) scripts/ripple_sweep.py edges)
+	$(PYTHON) scripts/ripple_sweep.py table $(SWEEP) "$(RIPPLE_SOURCE)" > $(SWEEP)/table.tmp
+	mv $(SWEEP)/table.tmp $(SWEEP)/table.md
+	cat $(SWEEP)/table.md
+
+# drawing of the first integrator, and its picture for the documents
+.PHONY: layout layout-png
+GDS := $(BUILD)/gds/gibis_int1.gds
+
+layout:
+	$(PYTHON) layout/gibis_int1.py $(GDS)
+
+layout-png: layout
+	$(PYTHON) layout/picture.py $(GDS) doc/gibis_int1_layout.png
+
+# each block's shortest bench once at every corner crossing, then one
+# conversion at +0.4 V at the worst crossing; the table of results is written
+# to build/crossings/table.md
+.PHONY: crossings
+CROSSINGS     := ff_cold_1v89 ff_hot_1v71 ss_cold_1v89 ff_hot_1v89_rchigh \
+                 ff_hot_1v71_rchigh ss_hot_1v71_rclow
+CROSS_BENCHES := op,ota1_ac,ota2_ac,ota1_settle,comparator,startup
+CROSS         := $(BUILD)/crossings
+CROSS_JOBS    ?= 3
+
+# A missed row makes signoff sim exit non-zero, so each run's status is left
+# to the table, which fails on a run that printed no verdicts.
+crossings: all
+	rm -rf $(CROSS)
+	for corner in $(CROSSINGS); do \
+	  mkdir -p $(CROSS)/$$corner; \
+	  for bench in $(subst $(comma), ,$(CROSS_BENCHES)); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner -j $(CROSS_JOBS) \
+	        --out $(CROSS)/$$corner/$$bench > $(CROSS)/$$corner/$$bench.txt 2>&1; \
+	    grep '^row ' $(CROSS)/$$corner/$$bench.txt || true; \
+	  done; \
+	done
+	worst=$$($(PYTHON) scripts/crossings.py worst $(CROSS) $(CROSS_BENCHES) $(CROSSINGS)) || exit 1; \
+	signoff sim benches/crossings.toml convert --corner $$worst --at vin=0.4 \
+	    --out $(CROSS)/convert > $(CROSS)/convert.txt 2>&1; \
+	$(PYTHON) scripts/crossings.py table $(CROSS) $(CROSS_BENCHES) $$worst $(CROSSINGS) \
+	    > $(CROSS)/table.tmp
+	mv $(CROSS)/table.tmp $(CROSS)/table.md
+	cat $(CROSS)/table.md
 
 clean:
 	rm -rf $(WORK) $(COSIM)

@@ -54,6 +54,31 @@ ecmfb1  cmfb1dc 0 vol = '0.5*(v(x1_p) + v(x1_n)) - v(vcmo) + v(vbp)'
 rcmfb1  cmfb1dc xint1.cmfb 1
 ecmfb2  cmfb2dc 0 vol = '0.5*(v(x2_p) + v(x2_n)) - v(vcmo) + v(vbp)'
 rcmfb2  cmfb2dc xint2.cmfb 1
+* Probe devices for OTA1. Its extracted netlist renumbers the devices, so
+* each device of the schematic is repeated here at the terminal voltages that
+* the cell's nets give, through ideal copies that load no net of the cell.
+ecp_tail p_tail 0 xint1.tail 0 1
+ecp_xp   p_xp   0 xint1.x_p  0 1
+ecp_xn   p_xn   0 xint1.x_n  0 1
+ecp_yp   p_yp   0 xint1.y_p  0 1
+ecp_yn   p_yn   0 xint1.y_n  0 1
+ecp_cmfb p_cmfb 0 xint1.cmfb 0 1
+ecp_sp   p_sp   0 sum1_p     0 1
+ecp_sn   p_sn   0 sum1_n     0 1
+ecp_op   p_op   0 x1_p       0 1
+ecp_on   p_on   0 x1_n       0 1
+ecp_vbn  p_vbn  0 vbn        0 1
+ecp_vcn  p_vcn  0 vcn        0 1
+ecp_vcp  p_vcp  0 vcp        0 1
+xpmt p_tail p_vbn  0      0   sky130_fd_pr__nfet_01v8 w=252 l=2   ad=73.08 as=73.08 pd=504.58 ps=504.58
+xpm1 p_xp   p_sp   p_tail 0   sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8  as=34.8  pd=240.58 ps=240.58
+xpm2 p_xn   p_sn   p_tail 0   sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8  as=34.8  pd=240.58 ps=240.58
+xpm3 p_op   p_vcn  p_xp   0   sky130_fd_pr__nfet_01v8 w=40  l=0.5 ad=11.6  as=11.6  pd=80.58  ps=80.58
+xpm4 p_on   p_vcn  p_xn   0   sky130_fd_pr__nfet_01v8 w=40  l=0.5 ad=11.6  as=11.6  pd=80.58  ps=80.58
+xpm5 p_op   p_vcp  p_yp   vdd sky130_fd_pr__pfet_01v8 w=60  l=0.5 ad=17.4  as=17.4  pd=120.58 ps=120.58
+xpm6 p_on   p_vcp  p_yn   vdd sky130_fd_pr__pfet_01v8 w=60  l=0.5 ad=17.4  as=17.4  pd=120.58 ps=120.58
+xpm7 p_yp   p_cmfb vdd    vdd sky130_fd_pr__pfet_01v8 w=80  l=1   ad=23.2  as=23.2  pd=160.58 ps=160.58
+xpm8 p_yn   p_cmfb vdd    vdd sky130_fd_pr__pfet_01v8 w=80  l=1   ad=23.2  as=23.2  pd=160.58 ps=160.58
 .ends swing
 
 * ------------------------------------------------------------------------------
@@ -137,20 +162,18 @@ op
 let margin = 10
 set worst = none
 foreach copy xhigh xlow
-  foreach cell xint1 xint2
-    foreach dev xmt xm1 xm2 xm3 xm4
-      let here = abs(@m.{$copy}.{$cell}.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$copy}.{$cell}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
-      if here < margin
-        let margin = here
-        set worst = "{$copy}.{$cell}.{$dev}"
-      end
+  foreach dev xint2.xmt xint2.xm1 xint2.xm2 xint2.xm3 xint2.xm4 xpmt xpm1 xpm2 xpm3 xpm4
+    let here = abs(@m.{$copy}.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$copy}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+    if here < margin
+      let margin = here
+      set worst = "{$copy}.{$dev}"
     end
-    foreach dev xm5 xm6 xm7 xm8
-      let here = abs(@m.{$copy}.{$cell}.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$copy}.{$cell}.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
-      if here < margin
-        let margin = here
-        set worst = "{$copy}.{$cell}.{$dev}"
-      end
+  end
+  foreach dev xint2.xm5 xint2.xm6 xint2.xm7 xint2.xm8 xpm5 xpm6 xpm7 xpm8
+    let here = abs(@m.{$copy}.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$copy}.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+    if here < margin
+      let margin = here
+      set worst = "{$copy}.{$dev}"
     end
   end
 end

@@ -69,10 +69,12 @@ vhold   hold     0  pwl(0 1 0.1n 1 0.2n 0)
 .model fixture sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
 .control
-save v(sum_p) v(sum_n) v(out_p) v(out_n)
+save v(sum_p) v(sum_n) v(out_p) v(out_n) v(vbn)
 tran 0.2n 950n
 let residue_p = abs(v(sum_p) - v(sum_p)[length(time) - 1])
 let residue_n = abs(v(sum_n) - v(sum_n)[length(time) - 1])
+let sum_d = v(sum_p) - v(sum_n)
+let residue_d = abs(sum_d - sum_d[length(time) - 1])
 let out_d = v(out_p) - v(out_n)
 let out_final = out_d[length(time) - 1]
 
@@ -82,11 +84,16 @@ while time[k] < 385.75e-9
   let k = k + 1
 end
 let out_start = out_d[k]
+let edge = k
 let target = out_start + 0.9*(out_final - out_start)
 while (out_d[k] - target)*(out_final - out_start) < 0
   let k = k + 1
 end
 let slew_ns = 1e9*time[k] - 385.75
+
+* largest vbn excursion from its level at the DAC edge
+let after_edge = v(vbn)[edge, length(time) - 1]
+let vbn_kick_mv = 1000*vecmax(abs(after_edge - v(vbn)[edge]))
 
 * residues where phi2 would fall
 while time[k] < 454.5e-9
@@ -95,12 +102,16 @@ end
 let share = (454.5e-9 - time[k-1])/(time[k] - time[k-1])
 let at_p = residue_p[k-1] + share*(residue_p[k] - residue_p[k-1])
 let at_n = residue_n[k-1] + share*(residue_n[k] - residue_n[k-1])
+let at_d = residue_d[k-1] + share*(residue_d[k] - residue_d[k-1])
+let residue_diff_mv = 1000*at_d
 let residue_mv = 1000*at_p
 if at_n > at_p
   let residue_mv = 1000*at_n
 end
 
 echo "residue_mv = $&residue_mv"
+echo "residue_diff_mv = $&residue_diff_mv"
 echo "slew_ns = $&slew_ns"
+echo "vbn_kick_mv = $&vbn_kick_mv"
 .endc
 .end

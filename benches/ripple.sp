@@ -17,15 +17,15 @@ Vinn   inn_src 0 {vicm-vin/2}
 Rinp   inp_src vin_p 1k
 Rinn   inn_src vin_n 1k
 
-* clean conversion in cycles 99 to 354, rippled conversion in cycles 355 to
-* 610; the ripple is a sixth of the clock, so every edge lands at ripple_edge
-* within its cycle
-.param trel1       = {tstart + 99*tclk}
+* clean conversion in cycles 66 to 321, rippled conversion in cycles 322 to
+* 577; the ripple is a sixth of the clock, so every edge lands at ripple_edge
+* within its cycle, and it starts with the rippled conversion
+.param trel1       = {tstart + 66*tclk}
 .param ripple_edge = 60n
-.param tripple     = {tstart + 352*tclk + ripple_edge}
+.param tripple     = {tstart + 322*tclk}
 Vdd    vdd_dc 0    PWL(0 0 1u {vdd})
-Vrip1  vdd_r  vdd_dc PULSE(0 50m {tripple} 1n 1n {3*tclk-1n} {6*tclk})
-Vrip2  vdd    vdd_r  PULSE(0 -25m {tripple} 1n 1n 1 2)
+Vrip1  vdd_r  vdd_dc PULSE(0 50m {tripple+ripple_edge} 1n 1n {3*tclk-1n} {6*tclk})
+Vrip2  vdd    vdd_r  PULSE(0 -25m {tripple+ripple_edge} 1n 1n 1 2)
 Vrst   rst_n  0    PWL(0 0 {trel1} 0 {trel1+1n} 1.8)
 
 * ------------------------------------------------------------------------------
@@ -42,8 +42,9 @@ Vrst   rst_n  0    PWL(0 0 {trel1} 0 {trel1+1n} 1.8)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 92.7u 0 2n
+tran 10n 87.7u 0 2n
 linearize
 wrdata conversions.txt v(xadc.intrst) v(xadc.valid) v(xadc.code13) v(xadc.code12) v(xadc.code11) v(xadc.code10) v(xadc.code9) v(xadc.code8) v(xadc.code7) v(xadc.code6) v(xadc.code5) v(xadc.code4) v(xadc.code3) v(xadc.code2) v(xadc.code1) v(xadc.code0) v(xadc.count14) v(xadc.count13) v(xadc.count12) v(xadc.count11) v(xadc.count10) v(xadc.count9) v(xadc.count8) v(xadc.count7) v(xadc.count6) v(xadc.count5) v(xadc.count4) v(xadc.count3) v(xadc.count2) v(xadc.count1) v(xadc.count0)
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

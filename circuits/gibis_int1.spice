@@ -112,18 +112,4 @@ XCFN18   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCFN19   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCFN20   sum_n     out_n     sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* ------------------------------------------------------------------------------
-* estimated wire loads
-* ------------------------------------------------------------------------------
-CW_sum_p   sum_p    vss  5f
-CW_sum_n   sum_n    vss  5f
-CW_out_p   out_p    vss  5f
-CW_out_n   out_n    vss  5f
-CW_x_p     x_p      vss  2f
-CW_x_n     x_n      vss  2f
-CW_y_p     y_p      vss  2f
-CW_y_n     y_n      vss  2f
-CW_tail    tail     vss  3f
-CW_cmfb    cmfb     vss  3f
-
 .ends gibis_int1

@@ -37,8 +37,8 @@ project is marked as not yet covered.
      - Serious
      - OTA1 tail 60 uA, settling stated as a summing-node residue of 0.1 mV or
        less per side at the fall of phi2.
-     - Bench ota1_settle at every corner (row ota1_settle_residue, unmet at
-       0.13 to 0.54 mV by a slow common-mode drift, and pending).
+     - Bench ota1_settle at every corner (row ota1_settle_residue, met after
+       the fix of DR19).
    * - DR3
      - A fixed vcmi of 1.0 V and vcmo of 0.9 V left the lowest output above the
        level needed at full swing, worst at ff_hot.
@@ -64,7 +64,8 @@ project is marked as not yet covered.
        CMFB into 45 % of the decimation weight.
      - Serious
      - The sequencer holds the reset while rst_n is low; benches hold rst_n low
-       for 15 us and count only whole conversions after release.
+       for 66 cycles (10 us, the start-up row's limit) and count only whole
+       conversions after release.
      - Row startup, and the timing of every conversion bench.
    * - DR7
      - A slow reset leaves up to 79 mV of x1, 20 LSB in the next conversion.
@@ -100,7 +101,7 @@ project is marked as not yet covered.
        the cycle.
      - Minor
      - Sweep of the edge time in 12 steps at tt, ss_hot and ff_hot.
-     - Not yet covered. The ripple bench uses a fixed edge time.
+     - ``make ripple-sweep`` (see DR20).
    * - DR13
      - +0.4 V sits 0.45 LSB from a rounding boundary.
      - Minor
@@ -158,3 +159,74 @@ ss_cold at each end.
        every corner, and one conversion at ss_cold at each end
        (``signoff sim benches/convert.toml convert --corner ss_cold --at vicm=0.8``, and
        the same at 1.0: code 11469, exact value 11468.55, at +0.4 V in both, schematic).
+
+3. Review of the first landing
+==============================
+
+The first landing (the converter at every corner on schematic transistors)
+was reviewed by reading its circuits, benches and logs, by rerunning its CI on
+a clean clone, and by running the op and ota1_ac benches at the crossings of
+the specification's ranges. Each finding below gives the case, its severity,
+the fix taken into the design, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR18
+     - The input-pair drain voltage, the load bias and the tail replica came
+       from poly-resistor drops, which do not track the transistors. At ff,
+       85 C, 1.89 V with res and cap high the op bench gave 8.9 mV of margin,
+       while every row at the four locked corners was met.
+     - Serious
+     - Every bias level is a device voltage: a tail-node replica (diode less
+       a follower Vgs, sunk at the tail density), narrow long NMOS and PMOS
+       diodes for the cascode gates, and no poly resistor in a bias leg
+       (note on bias lines that did not track the transistors).
+     - ``make crossings``: op, ota1_ac, ota2_ac, ota1_settle, comparator and
+       startup at the six crossings, and one conversion at the worst one
+       (README, section 2). Rows op_margin and op_margin_input_cm at every
+       corner in CI.
+   * - DR19
+     - The per-side settling residue (0.13 to 0.54 mV) was a common-mode move:
+       the DAC step kicks vbn through the tail's drain-gate capacitance and
+       vbn recovers slowly through its filter resistor. The differential
+       residue, which reaches the code, was below 1 uV.
+     - Serious
+     - Row ota1_settle_residue_diff (0.1 mV or less) beside the per-side row.
+       vbn held by 12.8 pF with a 50 um filter resistor, and OTA2 fed from a
+       tail gate line of its own (vbn2). Third recorded attempt on the
+       per-side row (note on the OTA1 summing-node residue per side).
+     - Bench ota1_settle at every corner in CI, printing both residues and the
+       vbn kick. Both rows are met.
+   * - DR20
+     - The ripple started inside the clean conversion, and every edge landed
+       60 ns into its cycle, mid-phi1.
+     - Minor
+     - The ripple starts with the rippled conversion. The edge time is swept
+       through the cycle in 12 steps, and the ripple bench uses the worst.
+     - ``make ripple-sweep`` (README, section 2), and the ripple bench at the
+       worst edge in CI.
+   * - DR21
+     - Cf1 met the summing nodes and outputs only in gibis_modulator, so the
+       wire from Cf1 to the input gates would be in no extracted netlist.
+     - Serious for layout
+     - sum and out are joined to Cf1 inside gibis_int1. ota1_ac reads the
+       loop gain from the reduced admittances between summing node and
+       output (note on OTA1 loop gain once Cf1 is inside the cell).
+     - LVS of the drawn gibis_int1 in signoff/int1.toml, and ota1_ac on the
+       extracted block in both configurations.
+   * - DR22
+     - A whole CI run took 58 minutes on 8 cores, and would pass CI's
+       120-minute limit on a 2-core machine.
+     - Serious
+     - ``set xtrtol=7`` in the [spice] init lines, kept after the comparison
+       of the note on xtrtol, and a reset hold of 66 cycles (10 us, the
+       start-up row's limit) in place of 99.
+     - The wall time and summed ngspice CPU time that ``.ci/run`` prints,
+       recorded in the README.

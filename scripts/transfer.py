@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 INPUTS = (0.75, -0.6, 0.05)
 TCLK = 151.5e-9
 TSTART = 10e-9
-FIRST_CYCLE = 99             # rst_n rises at the start of this cycle
+FIRST_CYCLE = 66             # rst_n rises at the start of this cycle (10 us)
 CYCLES = 256
 VREFP, VREFN = 1.4, 0.4
 VICM = 0.9
@@ -88,6 +88,7 @@ echo "refp_a = $&refp_a"
 echo "refn_a = $&refn_a"
 linearize {probes}
 wrdata {folder / 'conversions.txt'} {probes}
+shell python3 {ROOT / 'scripts' / 'ngspice_cpu.py'}
 .endc
 .end
 """
@@ -120,7 +121,25 @@ def analog_power(vdd, figures):
              + VREFN * figures["refn_a"])
 
 
+def spice_init(environ):
+    """The .spiceinit that signoff wrote from [spice] init. ngspice finds it
+    through SPICE_USERINIT_DIR, which signoff sets for command benches too, so
+    this run gets the same num_threads and xtrtol as the decks."""
+    folder = environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        raise RuntimeError("SPICE_USERINIT_DIR is not set, so ngspice would miss"
+                           " the [spice] init lines")
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise RuntimeError(f"no .spiceinit in {folder}")
+    return path
+
+
 def main():
+    try:
+        spice_init(os.environ)
+    except RuntimeError as error:
+        sys.exit(str(error))
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)

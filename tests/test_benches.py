@@ -91,9 +91,9 @@ def test_input_steps_in_the_last_cycle_of_each_conversion():
     times = [float(value) for value in points[0::2]]
     levels = [float(value) for value in points[1::2]]
     assert levels == pytest.approx([1.275, 1.275, 0.6, 0.6, 0.925])
-    # cycle 354 starts at 10 ns + 354 x 151.5 ns, and the step is 80 ns later
-    assert times[1] == pytest.approx(53.721e-6, abs=1e-12)
-    assert times[3] == pytest.approx(53.721e-6 + 256 * 151.5e-9, abs=1e-12)
+    # cycle 321 starts at 10 ns + 321 x 151.5 ns, and the step is 80 ns later
+    assert times[1] == pytest.approx(48.7215e-6, abs=1e-12)
+    assert times[3] == pytest.approx(48.7215e-6 + 256 * 151.5e-9, abs=1e-12)
     negative = [float(value) for value in transfer.input_pwl(transfer.INPUTS, -1).split()[1::2]]
     assert negative == pytest.approx([0.525, 0.525, 1.2, 1.2, 0.875])
 
@@ -111,3 +111,22 @@ def test_analog_power_fails_on_a_missing_or_garbled_figure():
     with pytest.raises(ValueError):
         transfer.analog_power(1.8, transfer.read_figures(
             "supply_a = oops\nrefp_a = -1e-5\nrefn_a = 1e-5\n"))
+
+
+def test_counted_conversions_start_after_ten_microseconds():
+    # the reset hold covers the startup row's 10 us and no more than a cycle beyond
+    start, end = transfer.window()
+    assert 10e-6 <= start < 10e-6 + 151.5e-9
+    assert end - start == pytest.approx(3 * 256 * 151.5e-9, abs=1e-12)
+
+
+def test_spice_init_comes_from_signoff(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset xtrtol=7\n")
+    assert transfer.spice_init({"SPICE_USERINIT_DIR": str(tmp_path)}) == tmp_path / ".spiceinit"
+
+
+def test_spice_init_missing_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="SPICE_USERINIT_DIR"):
+        transfer.spice_init({})
+    with pytest.raises(RuntimeError, match="no .spiceinit"):
+        transfer.spice_init({"SPICE_USERINIT_DIR": str(tmp_path)})

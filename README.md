@@ -118,9 +118,24 @@ make convert VIN=0.4
 make test
 ```
 
-CI (`.ci/run`) installs the Python packages of `requirements.txt` in a private
-environment, builds with `make`, runs `make test`, then runs `signoff run` whole
-on every configuration in `signoff/` and prints `signoff/pending`.
+CI (`.ci/run`) installs the Python packages of `requirements.txt` (numpy,
+pytest, and the klayout package that draws the layout) in a private
+environment, builds with `make` (the decimator library and the GDS of
+gibis_int1), runs `make test`, then runs `signoff run` whole on every
+configuration in `signoff/` (gibis.toml and int1.toml), prints
+`signoff/pending`, and prints its wall time and the ngspice CPU time summed
+over its runs (scripts/cpu_summary.py).
+
+Longer runs have make targets of their own, and their recorded results are in
+section 2.
+
+| Target | What it runs |
+|---|---|
+| `make layout` | Draws gibis_int1 into build/gds/gibis_int1.gds (layout/gibis_int1.py) |
+| `make layout-png` | The picture of the layout in doc/ |
+| `make crossings` | Each block's shortest bench at the six corner crossings, then one conversion at the worst |
+| `make ripple-sweep` | The ripple bench at 12 edge times through the cycle at tt |
+| `make overrange` | One conversion at +0.95 V |
 
 ## 4. Tools
 
@@ -131,7 +146,10 @@ from the project's benches. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list (`signoff/pending`), so the design is not signed off.
 
-The SKY130 models come from `$PDK_ROOT/sky130A/libs.tech/combined`.
+The SKY130 models come from `$PDK_ROOT/sky130A/libs.tech/combined`. The
+layout is drawn with the klayout Python package (klayout.db), and signoff runs
+the kit's KLayout and Magic DRC decks, Magic's extraction and Netgen's LVS on
+it, so Magic, Netgen and KLayout must be on the PATH too.
 
 ## 5. Repository
 
@@ -141,8 +159,9 @@ The repository is laid out as follows.
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and the levels gibis_modulator and gibis_adc |
 | rtl/ | Decimator, sequencer and cosimulation wrapper (SystemVerilog) |
-| benches/ | ngspice decks of the rows, and `convert.sp` behind `make convert` |
-| scripts/ | Ideal loop, conversion reader and the figures of the conversion benches |
-| signoff/ | Configuration, the locked limits and the pending list |
-| tests/ | pytest tests, their input cases and the cosimulation smoke deck |
+| benches/ | ngspice decks of the rows, `convert.sp` behind `make convert`, and the crossing corners (crossings.toml) |
+| layout/ | Layout script of gibis_int1 (klayout.db) and its picture |
+| scripts/ | Ideal loop, conversion reader, figures of the conversion benches, crossings and ripple sweep tables, CPU time summary |
+| signoff/ | Configurations (gibis.toml, int1.toml), the locked limits and the pending list |
+| tests/ | pytest tests, their input cases, the planted faults (tests/faults/) and the cosimulation smoke deck |
 | doc/ | Design review record and notes on design failures |

@@ -1,0 +1,59 @@
+# CI Time of the Conversion Benches
+
+## 1. Cause
+
+Each conversion bench simulates the whole converter on transistors, about 390
+kit MOS devices with their body and diffusion resistance networks, and one
+process runs one thread. A bench that holds two conversions (supply, ripple)
+simulates 88 to 94 us, and the transfer bench 126 us. CI runs 14 such benches
+(four corners and three mismatch samples each for supply and ripple) besides
+the transfer bench, so the spec check holds about 30 conversions.
+
+A profile deck (the convert bench cut to 20 cycles of reset and 40 cycles of
+conversion, 9.1 us, tt, gibis_int1 extracted, printed by `rusage all`, run
+through `signoff sim` while 7 to 9 other ngspice processes ran) gave the
+figures below.
+
+| Setting | Timepoints | Iterations | CPU of the analysis |
+|---|---|---|---|
+| trtol lowered to 1 by the XSPICE devices (no xtrtol) | 33131 | 127309 | 414 s |
+| `set xtrtol=7` | 12563 | 58759 | 202 s (179 s with 3 other processes) |
+| xtrtol=7 and gibis_int1 from its schematic | 12713 | 59211 | 169 s |
+| xtrtol=7, maximum step 5 ns in place of 2 ns | 10356 | 51714 | 180 s |
+| xtrtol=7, maximum step 10 ns | 9733 | 50133 | 186 s |
+| xtrtol=7, method gear | 22464 | 97933 | 303 s |
+| xtrtol=7, reltol 2e-3 | 7947 | 35887 | 135 s |
+
+The same deck on the tree of the first landing gave 12685 timepoints and
+154 s, so the circuit has not become slower to simulate; the device
+evaluation (load time, about 75 % of the analysis) sets the cost, about
+2.6 ms per Newton iteration. On this machine a conversion with xtrtol costs
+about 20 s of CPU per simulated microsecond, and the supply bench at tt took
+2152 s (ss_cold 2341 s, ripple at tt 1938 s). That is about four times the
+CPU time per conversion that the tool notes give for the same setting, so the
+machine used here runs these decks about four times slower than the one on
+which the 30-minute target was set.
+
+## 2. Fix
+
+- `set xtrtol=7` in the [spice] init lines, kept after the comparison in the
+  note on xtrtol. It halves the timepoints.
+- The reset hold is 66 cycles (10 us, the startup row's limit, against 6.4 us
+  worst start-up) in place of 99, which takes 33 cycles off every conversion
+  bench.
+- The ripple starts with the rippled conversion, so no cycle is simulated
+  twice.
+- Time-outs of the conversion benches raised (supply and ripple 120 minutes,
+  transfer 150) so that a slow machine does not fail a run that is still
+  progressing.
+
+A longer maximum step saved 8 % and gear took more steps. reltol 2e-3 would
+save a third, but it loosens every node's tolerance and was not proved on
+the converter's codes, so it is not taken.
+
+## 3. Open
+
+With these the spec check holds about 600 CPU-minutes on this machine, so the
+whole CI run takes more than an hour on 8 cores (the figure of the clean-clone
+run is in the README), against 30 minutes. The CI time stays on the pending
+list with its figure.
