@@ -69,20 +69,22 @@ CROSSINGS     := ff_cold_1v89 ff_hot_1v71 ss_cold_1v89 ff_hot_1v89_rchigh \
                  ff_hot_1v71_rchigh ss_hot_1v71_rclow
 CROSS_BENCHES := op,ota1_ac,ota2_ac,ota1_settle,comparator,startup
 CROSS         := $(BUILD)/crossings
-CROSS_JOBS    ?= 3
+CROSS_JOBS    ?= 1
 
 # A missed row makes signoff sim exit non-zero, so each run's status is left
-# to the table, which fails on a run that printed no verdicts.
+# to the table, which fails on a run that printed no verdicts. The crossings
+# run side by side, each bench after the other within a crossing.
 crossings: all
 	rm -rf $(CROSS)
 	for corner in $(CROSSINGS); do \
 	  mkdir -p $(CROSS)/$$corner; \
-	  for bench in $(subst $(comma), ,$(CROSS_BENCHES)); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner -j $(CROSS_JOBS) \
-	        --out $(CROSS)/$$corner/$$bench > $(CROSS)/$$corner/$$bench.txt 2>&1; \
-	    grep '^row ' $(CROSS)/$$corner/$$bench.txt || true; \
-	  done; \
-	done
+	  ( for bench in $(subst $(comma), ,$(CROSS_BENCHES)); do \
+	      signoff sim benches/crossings.toml $$bench --corner $$corner -j $(CROSS_JOBS) \
+	          --out $(CROSS)/$$corner/$$bench > $(CROSS)/$$corner/$$bench.txt 2>&1; \
+	    done ) & \
+	done; \
+	wait
+	grep -h '^row ' $(CROSS)/*/*.txt || true
 	worst=$$($(PYTHON) scripts/crossings.py worst $(CROSS) $(CROSS_BENCHES) $(CROSSINGS)) || exit 1; \
 	signoff sim benches/crossings.toml convert --corner $$worst --at vin=0.4 \
 	    --out $(CROSS)/convert > $(CROSS)/convert.txt 2>&1; \

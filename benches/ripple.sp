@@ -19,9 +19,13 @@ Rinn   inn_src vin_n 1k
 
 * clean conversion in cycles 66 to 321, rippled conversion in cycles 322 to
 * 577; the ripple is a sixth of the clock, so every edge lands at ripple_edge
-* within its cycle, and it starts with the rippled conversion
+* within its cycle, and it starts with the rippled conversion.
+* make ripple-sweep at tt moved the edge through the cycle in 12 steps and
+* gave shifts of B from -1 to +1. The largest is -1 (code -1) with the edge on
+* the clock edge at 0 ns; seven later edges gave +1 with no code change, and
+* the earliest of the largest is kept.
 .param trel1       = {tstart + 66*tclk}
-.param ripple_edge = 60n
+.param ripple_edge = 0
 .param tripple     = {tstart + 322*tclk}
 Vdd    vdd_dc 0    PWL(0 0 1u {vdd})
 Vrip1  vdd_r  vdd_dc PULSE(0 50m {tripple+ripple_edge} 1n 1n {3*tclk-1n} {6*tclk})

@@ -13,6 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from conversions import DIVISOR, SCALE, read_conversions  # noqa: E402
+from crossings import CrossingError, read_extracted  # noqa: E402
 
 TCLK_NS = 151.5
 STEPS   = 12
@@ -120,13 +121,11 @@ def worst(steps):
 # Table
 # ------------------------------------------------------------------------------
 def netlist(top):
-    """Which cells the runs under top simulated from their extracted layout.
-    signoff sim writes each cell's netlist as CELL.schematic.spice or, from a
-    layout, CELL.spice."""
-    names = sorted(path.name for path in Path(top, "netlists").glob("*.spice"))
-    if not names:
-        raise SweepError(f"{top}: no netlists")
-    drawn = [name[:-len(".spice")] for name in names if not name.endswith(".schematic.spice")]
+    """Which cells the runs under top simulated from their extracted layout."""
+    try:
+        drawn = read_extracted(top)
+    except CrossingError as error:
+        raise SweepError(str(error)) from None
     if not drawn:
         return "schematic"
     return " and ".join(drawn) + " extracted, the other cells schematic"
