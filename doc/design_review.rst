@@ -101,7 +101,8 @@ project is marked as not yet covered.
        the cycle.
      - Minor
      - Sweep of the edge time in 12 steps at tt, ss_hot and ff_hot.
-     - ``make ripple-sweep`` (see DR20).
+     - ``make ripple-sweep`` at tt (see DR20); ss_hot and ff_hot not yet
+       run.
    * - DR13
      - +0.4 V sits 0.45 LSB from a rounding boundary.
      - Minor
@@ -190,7 +191,9 @@ the fix taken into the design, and the test or run that covers it.
        (note on bias lines that did not track the transistors).
      - ``make crossings``: op, ota1_ac, ota2_ac, ota1_settle, comparator and
        startup at the six crossings, and one conversion at the worst one
-       (README, section 2). Rows op_margin and op_margin_input_cm at every
+       (README, section 2.4). One case stands in signoff/pending: a copy of
+       the ota1_ac bench in a false operating point at ss, -40 C, 1.89 V,
+       input common mode 1.0 V. Rows op_margin and op_margin_input_cm at every
        corner in CI.
    * - DR19
      - The per-side settling residue (0.13 to 0.54 mV) was a common-mode move:
@@ -210,8 +213,9 @@ the fix taken into the design, and the test or run that covers it.
      - Minor
      - The ripple starts with the rippled conversion. The edge time is swept
        through the cycle in 12 steps, and the ripple bench uses the worst.
-     - ``make ripple-sweep`` (README, section 2), and the ripple bench at the
-       worst edge in CI.
+     - ``make ripple-sweep`` at tt (README, section 2.5: shifts of -1 to +1
+       B, worst at 0 ns), and the ripple bench at that edge in CI. The sweep
+       at ss_hot and ff_hot (DR12) stands in signoff/pending.
    * - DR21
      - Cf1 met the summing nodes and outputs only in gibis_modulator, so the
        wire from Cf1 to the input gates would be in no extracted netlist.
@@ -229,4 +233,5 @@ the fix taken into the design, and the test or run that covers it.
        of the note on xtrtol, and a reset hold of 66 cycles (10 us, the
        start-up row's limit) in place of 99.
      - The wall time and summed ngspice CPU time that ``.ci/run`` prints,
-       recorded in the README.
+       recorded in the README (section 2.8). The 30-minute target is not met
+       on this machine and stands in signoff/pending (note on CI time).
