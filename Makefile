@@ -93,5 +93,39 @@ crossings: all
 	mv $(CROSS)/table.tmp $(CROSS)/table.md
 	cat $(CROSS)/table.md
 
+# the supply, ripple and transfer conversions at tt and ss_cold without
+# `set xtrtol=7`, against the same runs with it (note on xtrtol); the table is
+# written to build/xtrtol/table.md. XTRTOL_WITH may name a folder that holds
+# the runs with the setting, in place of running them again (the spec folder
+# of a whole run of signoff/gibis.toml holds transfer at tt only). Each bench
+# runs its corners side by side.
+.PHONY: xtrtol-compare
+XTRTOL         := $(BUILD)/xtrtol
+XTRTOL_BENCHES ?= supply ripple transfer
+XTRTOL_CORNERS ?= tt,ss_cold
+XTRTOL_JOBS    ?= 2
+XTRTOL_WITH    ?= $(XTRTOL)/with
+XTRTOL_SOURCE  ?= commit $(shell git describe --always --dirty 2>/dev/null)
+
+# A missed row makes signoff sim exit non-zero, so each run's status is left
+# to the table, which fails on a run that left no whole conversions.
+xtrtol-compare: all
+	rm -rf $(XTRTOL)
+	mkdir -p $(XTRTOL)
+	$(PYTHON) scripts/xtrtol_compare.py config signoff/gibis.toml > $(XTRTOL)/without.toml
+	for bench in $(XTRTOL_BENCHES); do \
+	  ( signoff sim $(XTRTOL)/without.toml $$bench --corner $(XTRTOL_CORNERS) --samples 0 \
+	        -j $(XTRTOL_JOBS) --out $(XTRTOL)/without/$$bench > $(XTRTOL)/without_$$bench.txt 2>&1; \
+	    if [ "$(XTRTOL_WITH)" = "$(XTRTOL)/with" ]; then \
+	      signoff sim signoff/gibis.toml $$bench --corner $(XTRTOL_CORNERS) --samples 0 \
+	          -j $(XTRTOL_JOBS) --out $(XTRTOL)/with/$$bench > $(XTRTOL)/with_$$bench.txt 2>&1; \
+	    fi ) & \
+	done; \
+	wait
+	$(PYTHON) scripts/xtrtol_compare.py table $(XTRTOL)/without $(XTRTOL_WITH) \
+	    "$(XTRTOL_SOURCE)" > $(XTRTOL)/table.tmp
+	mv $(XTRTOL)/table.tmp $(XTRTOL)/table.md
+	cat $(XTRTOL)/table.md
+
 clean:
 	rm -rf $(WORK) $(COSIM)

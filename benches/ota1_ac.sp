@@ -45,10 +45,14 @@ cload_n out_n  0  100f
 * feedback at vcmi + 0.9 - v(vicm) would give, and each copy ties it to its
 * summing nodes through an inductor that is open above a few hertz. The CMFB
 * node gets vout_cm - vcmo + vbp, the charge that the switched capacitors hold
-* in steady state.
-esum_p  sumdc_p  0  vol = 'v(vcmi) + 0.9 - v(vicm) + 0.5*(v(out_p) - v(out_n))'
-esum_n  sumdc_n  0  vol = 'v(vcmi) + 0.9 - v(vicm) - 0.5*(v(out_p) - v(out_n))'
-ecmfb   cmfbdc   0  vol = '0.5*(v(out_p) + v(out_n)) - v(vcmo) + v(vbp)'
+* in steady state. Each fixture is limited to the rails, as the circuit that
+* it stands for is: unlimited, they held one copy at a crossing in an operating
+* point with vbp and the CMFB node above the supply (note on the ota1_ac
+* fixture's DC state). Inside the rails they moved no figure at tt by more
+* than 0.01 deg.
+esum_p  sumdc_p  0  vol = 'min(max(v(vcmi) + 0.9 - v(vicm) + 0.5*(v(out_p) - v(out_n)), 0), v(vdd))'
+esum_n  sumdc_n  0  vol = 'min(max(v(vcmi) + 0.9 - v(vicm) - 0.5*(v(out_p) - v(out_n)), 0), v(vdd))'
+ecmfb   cmfbdc   0  vol = 'min(max(0.5*(v(out_p) + v(out_n)) - v(vcmo) + v(vbp), 0), v(vdd))'
 lcmfb   cmfbdc   xdut.cmfb  1e9
 .ends integration
 

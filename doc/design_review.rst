@@ -101,8 +101,7 @@ project is marked as not yet covered.
        the cycle.
      - Minor
      - Sweep of the edge time in 12 steps at tt, ss_hot and ff_hot.
-     - ``make ripple-sweep`` at tt (see DR20); ss_hot and ff_hot not yet
-       run.
+     - ``make ripple-sweep`` at tt, ss_hot and ff_hot (see DR20).
    * - DR13
      - +0.4 V sits 0.45 LSB from a rounding boundary.
      - Minor
@@ -191,10 +190,10 @@ the fix taken into the design, and the test or run that covers it.
        (note on bias lines that did not track the transistors).
      - ``make crossings``: op, ota1_ac, ota2_ac, ota1_settle, comparator and
        startup at the six crossings, and one conversion at the worst one
-       (README, section 2.4). One case stands in signoff/pending: a copy of
-       the ota1_ac bench in a false operating point at ss, -40 C, 1.89 V,
-       input common mode 1.0 V. Rows op_margin and op_margin_input_cm at every
-       corner in CI.
+       (README, section 2.4): every row met at every crossing, once the
+       ota1_ac bench's DC fixtures were limited to the rails (note on the
+       ota1_ac fixture's DC state). Rows op_margin and op_margin_input_cm at
+       every corner in CI.
    * - DR19
      - The per-side settling residue (0.13 to 0.54 mV) was a common-mode move:
        the DAC step kicks vbn through the tail's drain-gate capacitance and
@@ -213,9 +212,8 @@ the fix taken into the design, and the test or run that covers it.
      - Minor
      - The ripple starts with the rippled conversion. The edge time is swept
        through the cycle in 12 steps, and the ripple bench uses the worst.
-     - ``make ripple-sweep`` at tt (README, section 2.5: shifts of -1 to +1
-       B, worst at 0 ns), and the ripple bench at that edge in CI. The sweep
-       at ss_hot and ff_hot (DR12) stands in signoff/pending.
+     - ``make ripple-sweep`` at tt, ss_hot and ff_hot (README, section
+       2.5), and the ripple bench at the worst edge in CI.
    * - DR21
      - Cf1 met the summing nodes and outputs only in gibis_modulator, so the
        wire from Cf1 to the input gates would be in no extracted netlist.
@@ -233,5 +231,5 @@ the fix taken into the design, and the test or run that covers it.
        of the note on xtrtol, and a reset hold of 66 cycles (10 us, the
        start-up row's limit) in place of 99.
      - The wall time and summed ngspice CPU time that ``.ci/run`` prints,
-       recorded in the README (section 2.8). The 30-minute target is not met
-       on this machine and stands in signoff/pending (note on CI time).
+       recorded in the README (section 2.8): @CIWALL@ on 8 cores (note on
+       CI time).

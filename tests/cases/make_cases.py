@@ -28,11 +28,11 @@ def values(s):
     v += [1.0 * ((s["count"] >> b) & 1) for b in range(14, -1, -1)]
     return v
 
-def rows():
+def rows(events=EVENTS):
     s = {"intrst": 0, "valid": 0, "code": 0, "count": 0}
     out = [[0.0] + values(s)]
     fill = [20e-6, 40e-6, 70e-6]
-    for when, change in EVENTS:
+    for when, change in events:
         while fill and fill[0] < when:
             out.append([fill.pop(0)] + values(s))
         out.append([when] + values(s))
@@ -72,3 +72,10 @@ s = {"intrst": 1, "valid": 0, "code": 0, "count": 0}
 data3 = [[t] + values(s) for t in (0.0, 1e-9, 20e-6, 40e-6)]
 data3[0][1] = 0.0
 open(HERE / "wrdata_held_in_reset.txt", "w").write(text(NAMES, data3))
+
+# the two conversions of wrdata_two_conversions.txt one count apart in
+# opposite directions (21543 in place of 21542, 8485 in place of 8486)
+events4 = [(when, dict(change, count={21542: 21543, 8486: 8485}.get(change.get("count"),
+                                                                   change.get("count"))))
+           if "count" in change else (when, change) for when, change in EVENTS]
+open(HERE / "wrdata_two_conversions_moved.txt", "w").write(text(NAMES, rows(events4)))

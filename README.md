@@ -136,6 +136,7 @@ section 2.
 | `make crossings` | Each block's shortest bench at the six corner crossings, then one conversion at the worst |
 | `make ripple-sweep` | The ripple bench at 12 edge times through the cycle at tt |
 | `make overrange` | One conversion at +0.95 V |
+| `make xtrtol-compare` | The supply, ripple and transfer conversions at tt and ss_cold without `set xtrtol=7`, against the same runs with it |
 
 ## 4. Tools
 
@@ -161,7 +162,7 @@ The repository is laid out as follows.
 | rtl/ | Decimator, sequencer and cosimulation wrapper (SystemVerilog) |
 | benches/ | ngspice decks of the rows, `convert.sp` behind `make convert`, and the crossing corners (crossings.toml) |
 | layout/ | Layout script of gibis_int1 (klayout.db) and its picture |
-| scripts/ | Ideal loop, conversion reader, figures of the conversion benches, crossings and ripple sweep tables, CPU time summary |
+| scripts/ | Ideal loop, conversion reader, figures of the conversion benches, crossings, ripple sweep and xtrtol tables, CPU time summary |
 | signoff/ | Configurations (gibis.toml, int1.toml), the locked limits and the pending list |
 | tests/ | pytest tests, their input cases, the planted faults (tests/faults/) and the cosimulation smoke deck |
 | doc/ | Design review record and notes on design failures |

@@ -27,12 +27,13 @@ figures below.
 The same deck on the tree of the first landing gave 12685 timepoints and
 154 s, so the circuit has not become slower to simulate; the device
 evaluation (load time, about 75 % of the analysis) sets the cost, about
-2.6 ms per Newton iteration. On this machine a conversion with xtrtol costs
-about 20 s of CPU per simulated microsecond, and the supply bench at tt took
-2152 s (ss_cold 2341 s, ripple at tt 1938 s). That is about four times the
-CPU time per conversion that the tool notes give for the same setting, so the
-machine used here runs these decks about four times slower than the one on
-which the 30-minute target was set.
+2.6 ms per Newton iteration. On the machine of these profiles a conversion
+with xtrtol cost about 20 s of CPU per simulated microsecond, and the supply
+bench at tt took 2152 s (ss_cold 2341 s, ripple at tt 1938 s), about four
+times what the tool notes give for the same setting. The machine of the CI
+run in the README, of the same kind and with 8 cores, ran the same benches
+about 3.3 times faster (supply at tt 647 s, ss_cold 707 s, ripple at tt
+610 s in that run), so the speed of the machine decides most of the CI time.
 
 ## 2. Fix
 
@@ -51,9 +52,6 @@ A longer maximum step saved 8 % and gear took more steps. reltol 2e-3 would
 save a third, but it loosens every node's tolerance and was not proved on
 the converter's codes, so it is not taken.
 
-## 3. Open
+## 3. Result
 
-With these the spec check holds about 600 CPU-minutes on this machine, so the
-whole CI run takes more than an hour on 8 cores (the figure of the clean-clone
-run is in the README), against 30 minutes. The CI time stays on the pending
-list with its figure.
+@CIRESULT@

@@ -20,11 +20,15 @@ The same deck run with ngspice's default compatibility mode in place of the
 crossing, so the solver's path to the operating point decides which point a
 copy lands in.
 
-## 2. Status
+## 2. Fix
 
-The crossing stays on the pending list with its figures. The mend is in the
-bench, not in the circuit: the fixtures that set the CMFB node and the
-summing-node DC should be limited to the rails, or the copies given node sets
-from the gain copy, and the crossing rerun. That was not done in this step,
-because the machine time went to the conversion runs. At the four locked
-corners every ota1_ac row was measured and met in CI (README, section 2).
+The fixtures now stand for what they replace within its limits: each of the
+three (the CMFB node's and the two summing nodes' DC) is limited to the rails
+with min and max in its expression. Inside the rails this changes nothing of
+substance: at tt the gain, bandwidth and phase margin came out as before to
+the printed digits and the common-mode phase margin moved from 83.319 deg to
+83.315 deg (`signoff sim signoff/gibis.toml ota1_ac --corner tt`). At the
+crossing the bench with the limited fixtures gave 77.07 dB, 94.41 MHz,
+80.07 deg and 85.93 deg at input common mode 1.0 V (`signoff sim
+benches/crossings.toml ota1_ac --corner ss_cold_1v89`), and `make crossings`
+was run again with it (README, section 2.4).
