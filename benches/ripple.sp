@@ -20,10 +20,10 @@ Rinn   inn_src vin_n 1k
 * clean conversion in cycles 66 to 321, rippled conversion in cycles 322 to
 * 577; the ripple is a sixth of the clock, so every edge lands at ripple_edge
 * within its cycle, and it starts with the rippled conversion.
-* make ripple-sweep at tt moved the edge through the cycle in 12 steps and
-* gave shifts of B from -1 to +1. The largest is -1 (code -1) with the edge on
-* the clock edge at 0 ns; seven later edges gave +1 with no code change, and
-* the earliest of the largest is kept.
+* make ripple-sweep moved the edge through the cycle in 12 steps at tt, ss_hot
+* and ff_hot and gave shifts of B from -1 to +1 at every corner. The only edge
+* that moved the code is 0 ns at tt (B -1, code -1, the edge on the clock
+* edge); the other one-count shifts left the code alone, so 0 ns is kept.
 .param trel1       = {tstart + 66*tclk}
 .param ripple_edge = 0
 .param tripple     = {tstart + 322*tclk}

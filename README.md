@@ -134,7 +134,7 @@ section 2.
 | `make layout` | Draws gibis_int1 into build/gds/gibis_int1.gds (layout/gibis_int1.py) |
 | `make layout-png` | The picture of the layout in doc/ |
 | `make crossings` | Each block's shortest bench at the six corner crossings, then one conversion at the worst |
-| `make ripple-sweep` | The ripple bench at 12 edge times through the cycle at tt |
+| `make ripple-sweep` | The ripple bench at 12 edge times through the cycle, at tt or at the corners that RIPPLE_CORNERS names |
 | `make overrange` | One conversion at +0.95 V |
 | `make xtrtol-compare` | The supply, ripple and transfer conversions at tt and ss_cold without `set xtrtol=7`, against the same runs with it |
 

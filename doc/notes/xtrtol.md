@@ -60,8 +60,9 @@ folder. The transfer bench converts +0.75, -0.6 and +0.05 V in turn.
 
 ## 3. Result
 
-Every B of the 16 conversions agreed within one count, as the tool notes
-found on single conversions at tt, and the setting is kept. The CPU time fell
+Every B of the 14 conversions, each run with and without the setting,
+agreed within one count, as the tool notes found on single conversions at
+tt, and the setting is kept. The CPU time fell
 by a factor of 2.2 to 2.6 (some of the runs without the setting shared the
 machine with more processes than those with it, so part of that factor is
 contention). Where a one-count difference falls on a conversion of a pair, it
