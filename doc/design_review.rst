@@ -231,5 +231,6 @@ the fix taken into the design, and the test or run that covers it.
        of the note on xtrtol, and a reset hold of 66 cycles (10 us, the
        start-up row's limit) in place of 99.
      - The wall time and summed ngspice CPU time that ``.ci/run`` prints,
-       recorded in the README (section 2.8): @CIWALL@ on 8 cores (note on
-       CI time).
+       recorded in the README (section 2.8): 25 min 36 s on 8 cores on a
+       clean clone of commit 903a7a1, with 9393 s of ngspice CPU time in the
+       conversion runs (note on CI time).

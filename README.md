@@ -43,69 +43,221 @@ sum of the first 255 decisions of a conversion. Code 8192 is 0 V.
 
 ## 2. Results
 
-Every figure below comes from the schematic (transistors with junction areas
-and estimated wire loads, no layout yet). Unless a row says otherwise, it was
-made by the whole sign-off run of CI (`signoff run signoff/gibis.toml` in
-`.ci/run`, on a clean clone of commit a2971c2), and the Run column names the
-bench and corners. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C),
-ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The verdict of that run was
-SIGNOFF OPEN. The table lists the specification's rows.
+### 2.1 Sources of the figures
 
-| Row | Limit | Result | Run |
+Each figure below says whether it comes from the schematic or from the
+extracted layout. gibis_int1 (OTA1, its switched-capacitor CMFB and the Cs1
+and Cf1 array) is drawn by layout/gibis_int1.py and extracted by signoff
+(capacitance only); every bench that holds gibis_int1 (supply, ripple,
+transfer, startup, op, ota1_ac, ota1_offset and ota1_settle) simulates the
+extracted cell, with the rest of the converter on its schematic. Those figures
+are marked "extracted int1". The benches without gibis_int1 (ota2_ac and
+comparator) give schematic figures. Apart from the decimator, which runs as
+Verilator logic in the same transient through d_cosim, every figure comes from
+the kit's transistors, resistors and capacitors in ngspice.
+
+Unless a row says otherwise, a figure was made by the whole sign-off run of CI
+(`.ci/run` on a clean clone of commit 903a7a1, `signoff run` on
+signoff/gibis.toml and signoff/int1.toml), and the Run column names the bench
+and corners. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and
+cap high), ss_hot (1.71 V, 85 C, res and cap high) and ff_hot (1.89 V, 85 C,
+res and cap low). Both configurations ended SIGNOFF OPEN: every row that is
+not met, and every part that is not built yet, is on the pending list
+(signoff/pending), so the converter is not signed off.
+
+### 2.2 Rows of the specification
+
+| Row | Limit | Result | Source | Run |
+|---|---|---|---|---|
+| supply_shift | 4 LSB or less | 1 LSB at tt and ss_cold, 0 LSB at ss_hot and ff_hot | extracted int1 | supply at each corner |
+| supply_shift_mismatch | 4 LSB or less | 0, 1 and 0 LSB in samples 1 to 3 | extracted int1 | supply at tt, 3 samples |
+| ripple_shift | 4 LSB or less | 1 LSB at tt and ss_cold, 0 LSB at ss_hot and ff_hot | extracted int1 | ripple at each corner |
+| ripple_shift_mismatch | 4 LSB or less | 0, 0 and 1 LSB in samples 1 to 3 | extracted int1 | ripple at tt, 3 samples |
+| ripple_shift_stretch | 1 LSB or less (stretch) | 1 LSB at tt and ss_cold, 0 LSB at ss_hot and ff_hot, met | extracted int1 | ripple at each corner |
+| conversion | 16 LSB or less | 0.2 LSB at tt, ss_hot and ff_hot (code 11469 at +0.4 V, line 11468.8), 0.8 LSB at ss_cold (code 11468) | extracted int1 | ripple at each corner, clean conversion |
+| conversion_typical | 16 LSB or less | 1.0 LSB (codes 14335, 3277 and 8602 at +0.75, -0.6 and +0.05 V) | extracted int1 | transfer at tt |
+| analog_power | 360 uW or less | 186 uW | extracted int1 | transfer at tt |
+| ota1_gain | 66 dB or more | 73.9 dB (ff_hot) to 75.1 dB (ss_cold) | extracted int1 | ota1_ac at each corner |
+| ota1_ugb | 20 MHz or more | 75.2 MHz (ss_hot) to 96.1 MHz (ss_cold) | extracted int1 | ota1_ac at each corner |
+| ota1_phase_margin | 60 deg or more | 79.9 deg (ff_hot) to 80.6 deg (ss_hot) | extracted int1 | ota1_ac at each corner |
+| ota1_cm_phase_margin | 45 deg or more | 82.6 deg (ss_hot) to 84.1 deg (ff_hot) | extracted int1 | ota1_ac at each corner |
+| ota2_phase_margin | 60 deg or more | 83.8 deg (ss_cold) to 84.2 deg (ss_hot) | schematic | ota2_ac at each corner |
+| ota2_cm_phase_margin | 45 deg or more | 74.5 deg (ss_hot) to 77.2 deg (ff_hot) | schematic | ota2_ac at each corner |
+| ota1_offset | sigma 2 mV or less | sigma 1.01 mV | extracted int1 | ota1_offset at tt, 30 samples |
+| startup | 10 us or less | 4.25 us (ff_hot) to 6.52 us (ss_cold) | extracted int1 | startup at each corner |
+| inl, inl_stretch, noise, model_agreement | | not built yet | | model |
+| decimator rows | | not built yet | | decimator bench and flow |
+
+The supply and ripple shifts of 1 LSB come from B moving by one or two counts
+of its 255 x 256 / 2 range (for example B 21543 at 1.71 V and 21541 at
+1.89 V, at tt), which crosses a code boundary; they are well inside the
+4 LSB limit.
+
+### 2.3 The drawn first integrator
+
+signoff/int1.toml holds the drawn gibis_int1 with gibis_bias as a schematic
+cell, and the ota1_ac bench on the extracted block alone.
+
+| Item | Result | Run |
+|---|---|---|
+| DRC, the kit's KLayout deck (sky130A_mr.drc) | no violation | `signoff run signoff/int1.toml` (drc) |
+| DRC, Magic's rules (drc(full)) | no errors | `signoff run signoff/int1.toml` (drc) |
+| LVS (Netgen) | 79 devices and 21 ports match | `signoff run signoff/int1.toml` (lvs) |
+| Extraction (Magic, capacitance only) | 896.9 fF of wiring, no resistors | `signoff run signoff/int1.toml` (pex) |
+| ota1_gain on the extracted block | 73.9 dB (ff_hot) to 75.1 dB (ss_cold), limit 66 dB | ota1_ac at each corner, gibis_int1 extracted, gibis_bias schematic |
+| ota1_ugb on the extracted block | 75.2 MHz (ss_hot) to 96.1 MHz (ss_cold), limit 20 MHz | ota1_ac at each corner, gibis_int1 extracted, gibis_bias schematic |
+| Area | 120.60 um x 208.16 um, 25105 um2 | `make layout` and the lvs check |
+
+The picture of the cell is doc/gibis_int1_layout.png (`make layout-png`). The
+two OTA1 rows of int1.toml stay on the pending list, because signoff does not
+judge a row on a bench that holds a cell with no layout (gibis_bias); the
+figures printed in the table are met at every corner.
+
+### 2.4 Corner crossings
+
+`make crossings` ran each block's shortest bench once at the six crossings
+that the specification's ranges allow (benches/crossings.toml includes
+gibis.toml and adds the corners), on commit 3bd88de, with gibis_int1 extracted
+and the other cells on their schematic. The crossings are ff at -40 C and
+1.89 V (ff_cold_1v89), ff at 85 C and 1.71 V (ff_hot_1v71), ss at -40 C and
+1.89 V (ss_cold_1v89), ff with res and cap high at 85 C and 1.89 V or 1.71 V
+(ff_hot_1v89_rchigh, ff_hot_1v71_rchigh), and ss with res and cap low at
+85 C and 1.71 V (ss_hot_1v71_rclow). Every row was met at every crossing.
+The conversion ran at the crossing with the most rows missed and then the
+least operating-point headroom (scripts/crossings.py), ff_cold_1v89, whose
+op_margin_input_cm of 74.9 mV (input common mode 1.0 V) is the smallest
+headroom of the table. The table is the one that `make crossings` wrote.
+
+| Crossing | Bench | Figures | Netlist | Verdict |
+|---|---|---|---|---|
+| ff_cold_1v89 | op | op_margin 101 mV, op_margin_input_cm 74.9 to 80 mV, ota2_input_cm -2.31 mV | schematic, gibis_int1 extracted | met |
+| ff_cold_1v89 | ota1_ac | ota1_gain 74.9 dB, ota1_ugb 113 MHz, ota1_phase_margin 79.3 deg, ota1_cm_phase_margin 84.3 deg, ota1_gain_input_cm 70.6 to 76.5 dB | schematic, gibis_int1 extracted | met |
+| ff_cold_1v89 | ota2_ac | ota2_phase_margin 83.5 deg, ota2_cm_phase_margin 77.6 deg | schematic | met |
+| ff_cold_1v89 | ota1_settle | ota1_settle_residue 0.0358 mV, ota1_settle_residue_diff 5.9e-05 mV | schematic, gibis_int1 extracted | met |
+| ff_cold_1v89 | comparator | comparator_gap 2.54 ns, comparator_slack 2.26 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 0.806 ns | schematic | met |
+| ff_cold_1v89 | startup | startup 5.31 us | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71 | op | op_margin 108 mV, op_margin_input_cm 107 to 110 mV, ota2_input_cm -2.16 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71 | ota1_ac | ota1_gain 73.4 dB, ota1_ugb 88.4 MHz, ota1_phase_margin 79.9 deg, ota1_cm_phase_margin 84.2 deg, ota1_gain_input_cm 71 to 74.7 dB | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71 | ota2_ac | ota2_phase_margin 83.9 deg, ota2_cm_phase_margin 77.3 deg | schematic | met |
+| ff_hot_1v71 | ota1_settle | ota1_settle_residue 0.038 mV, ota1_settle_residue_diff 0.00014 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71 | comparator | comparator_gap 3.43 ns, comparator_slack 3.15 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.26 ns | schematic | met |
+| ff_hot_1v71 | startup | startup 3.95 us | schematic, gibis_int1 extracted | met |
+| ss_cold_1v89 | op | op_margin 101 mV, op_margin_input_cm 86.6 to 95.5 mV, ota2_input_cm -0.0727 mV | schematic, gibis_int1 extracted | met |
+| ss_cold_1v89 | ota1_ac | ota1_gain 75.6 dB, ota1_ugb 96.3 MHz, ota1_phase_margin 80 deg, ota1_cm_phase_margin 82.5 deg, ota1_gain_input_cm 72.3 to 77.1 dB | schematic, gibis_int1 extracted | met |
+| ss_cold_1v89 | ota2_ac | ota2_phase_margin 83.8 deg, ota2_cm_phase_margin 74.6 deg | schematic | met |
+| ss_cold_1v89 | ota1_settle | ota1_settle_residue 0.0123 mV, ota1_settle_residue_diff 6.33e-06 mV | schematic, gibis_int1 extracted | met |
+| ss_cold_1v89 | comparator | comparator_gap 3.2 ns, comparator_slack 2.73 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.03 ns | schematic | met |
+| ss_cold_1v89 | startup | startup 6.07 us | schematic, gibis_int1 extracted | met |
+| ff_hot_1v89_rchigh | op | op_margin 128 mV, op_margin_input_cm 115 to 127 mV, ota2_input_cm -5.57 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v89_rchigh | ota1_ac | ota1_gain 73.9 dB, ota1_ugb 76.1 MHz, ota1_phase_margin 81 deg, ota1_cm_phase_margin 82.4 deg, ota1_gain_input_cm 71.4 to 75.2 dB | schematic, gibis_int1 extracted | met |
+| ff_hot_1v89_rchigh | ota2_ac | ota2_phase_margin 84.6 deg, ota2_cm_phase_margin 74.4 deg | schematic | met |
+| ff_hot_1v89_rchigh | ota1_settle | ota1_settle_residue 0.014 mV, ota1_settle_residue_diff 0.000427 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v89_rchigh | comparator | comparator_gap 2.86 ns, comparator_slack 2.61 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.07 ns | schematic | met |
+| ff_hot_1v89_rchigh | startup | startup 4.25 us | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71_rchigh | op | op_margin 108 mV, op_margin_input_cm 107 to 110 mV, ota2_input_cm -2.47 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71_rchigh | ota1_ac | ota1_gain 73.4 dB, ota1_ugb 75.9 MHz, ota1_phase_margin 81 deg, ota1_cm_phase_margin 82.4 deg, ota1_gain_input_cm 71 to 74.7 dB | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71_rchigh | ota2_ac | ota2_phase_margin 84.6 deg, ota2_cm_phase_margin 74.4 deg | schematic | met |
+| ff_hot_1v71_rchigh | ota1_settle | ota1_settle_residue 0.00682 mV, ota1_settle_residue_diff 0.000659 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71_rchigh | comparator | comparator_gap 3.43 ns, comparator_slack 3.15 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.26 ns | schematic | met |
+| ff_hot_1v71_rchigh | startup | startup 4.1 us | schematic, gibis_int1 extracted | met |
+| ss_hot_1v71_rclow | op | op_margin 95.5 mV, op_margin_input_cm 94.8 to 96.3 mV, ota2_input_cm 0.734 mV | schematic, gibis_int1 extracted | met |
+| ss_hot_1v71_rclow | ota1_ac | ota1_gain 73.9 dB, ota1_ugb 87.5 MHz, ota1_phase_margin 79.4 deg, ota1_cm_phase_margin 84.3 deg, ota1_gain_input_cm 72 to 75 dB | schematic, gibis_int1 extracted | met |
+| ss_hot_1v71_rclow | ota2_ac | ota2_phase_margin 83.5 deg, ota2_cm_phase_margin 77.3 deg | schematic | met |
+| ss_hot_1v71_rclow | ota1_settle | ota1_settle_residue 0.0128 mV, ota1_settle_residue_diff 0.000964 mV | schematic, gibis_int1 extracted | met |
+| ss_hot_1v71_rclow | comparator | comparator_gap 4.38 ns, comparator_slack 3.94 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.68 ns | schematic | met |
+| ss_hot_1v71_rclow | startup | startup 4.55 us | schematic, gibis_int1 extracted | met |
+| ff_cold_1v89 | convert | code 11469 at +0.4 V, exact 11468.55, +0.2 LSB from the line | schematic, gibis_int1 extracted | no row |
+
+### 2.5 Ripple edge
+
+`make ripple-sweep` moved the ripple edge through the 151.5 ns clock cycle in
+12 steps and converted +0.4 V with and without the ripple at each edge time,
+with gibis_int1 extracted and the other cells on their schematic. Two runs on
+commit 3bd88de made the table: `make ripple-sweep RIPPLE_CORNERS=tt,ss_hot`
+and `make ripple-sweep RIPPLE_CORNERS=ff_hot`. Each wrote its own table
+(build/ripple_sweep/table.md), and the table below joins them. The shift is
+the exact B of the rippled conversion less that of the clean one, with the
+code shift in brackets; one count of B is 160/255 of an LSB. The edge time is
+counted from the rising edge of the clock input.
+
+| Edge (ns) | tt: shift of B (code) | ss_hot: shift of B (code) | ff_hot: shift of B (code) |
 |---|---|---|---|
-| supply_shift | 4 LSB or less | 0 LSB at every corner | supply at each corner |
-| supply_shift_mismatch | 4 LSB or less | 0 LSB in each of 3 samples | supply at tt, 3 samples |
-| ripple_shift | 4 LSB or less | 0 LSB at every corner | ripple at each corner |
-| ripple_shift_mismatch | 4 LSB or less | 1 LSB in sample 1, 0 LSB in samples 2 and 3 | ripple at tt, 3 samples |
-| ripple_shift_stretch | 1 LSB or less | 0 LSB at every corner | ripple at each corner |
-| conversion | 16 LSB or less | 0.2 LSB at every corner (code 11469 at +0.4 V) | ripple at each corner |
-| conversion_typical | 16 LSB or less | 1.0 LSB (codes 14337, 3277, 8602) | transfer at tt |
-| analog_power | 360 uW or less | 175.7 uW | transfer at tt |
-| ota1_gain | 66 dB or more | 71.6 dB (ff_hot) to 75.7 dB (ss_cold) | ota1_ac at each corner |
-| ota1_ugb | 20 MHz or more | 104 MHz (ss_hot) to 136 MHz (ss_cold) | ota1_ac at each corner |
-| ota1_phase_margin | 60 deg or more | 77.9 deg to 79.0 deg | ota1_ac at each corner |
-| ota1_cm_phase_margin | 45 deg or more | 82.7 deg to 86.5 deg | ota1_ac at each corner |
-| ota2_phase_margin | 60 deg or more | 83.9 deg to 84.3 deg | ota2_ac at each corner |
-| ota2_cm_phase_margin | 45 deg or more | 73.8 deg to 76.9 deg | ota2_ac at each corner |
-| ota1_offset | sigma 2 mV or less | sigma 0.95 mV | ota1_offset at tt, 30 samples |
-| startup | 10 us or less | 4.25 us (ss_hot) to 6.37 us (ss_cold) | startup at each corner |
-| inl, inl_stretch, noise, model_agreement | | not built yet | model |
-| decimator rows | | not built yet | decimator bench and flow |
+| 0.000 | -1 (-1) | +0 (+0) | +0 (+0) |
+| 12.625 | +1 (+0) | +0 (+0) | -1 (+0) |
+| 25.250 | +0 (+0) | +0 (+0) | -1 (+0) |
+| 37.875 | +0 (+0) | +0 (+0) | -1 (+0) |
+| 50.500 | +0 (+0) | +0 (+0) | -1 (+0) |
+| 63.125 | +1 (+0) | +0 (+0) | +0 (+0) |
+| 75.750 | +0 (+0) | +1 (+0) | +0 (+0) |
+| 88.375 | +1 (+0) | +0 (+0) | -1 (+0) |
+| 101.000 | +1 (+0) | +0 (+0) | +0 (+0) |
+| 113.625 | +1 (+0) | +0 (+0) | +0 (+0) |
+| 126.250 | +1 (+0) | +0 (+0) | +0 (+0) |
+| 138.875 | +1 (+0) | +0 (+0) | +0 (+0) |
+| B clean | 21542 | 21542 | 21543 |
 
-The project adds rows of its own for the cases of the design reviews (section 1
-and 2 of the design review record in doc/). Their results are given below.
+The largest shift of B is one count at every corner. The only edge that moved
+the code is 0 ns at tt (the ripple edge on the clock edge, B -1, code -1), so
+the ripple bench in CI puts its edge at 0 ns.
 
-| Row | Limit | Result | Run |
+### 2.6 Rows of the project
+
+The project adds rows of its own for the cases of the design reviews (the
+design review record in doc/). They come from the same CI run.
+
+| Row | Limit | Result | Source | Run |
+|---|---|---|---|---|
+| ota1_settle_residue | 0.1 mV or less per side | 0.0019 mV (tt) to 0.042 mV (ff_hot) | extracted int1 | ota1_settle at each corner |
+| ota1_settle_residue_diff | 0.1 mV or less | 0.00003 mV (ss_cold) to 0.0020 mV (ss_hot) | extracted int1 | ota1_settle at each corner |
+| op_margin | 50 mV or more | 95.5 mV (ss_hot) to 127.7 mV (ff_hot) | extracted int1 | op at each corner |
+| op_margin_input_cm | 50 mV or more | 80.3 mV (ss_cold, 1.0 V) to 127.1 mV (ff_hot, 0.8 V) | extracted int1 | op at each corner, vicm 0.8 V and 1.0 V |
+| ota1_gain_input_cm | 66 dB or more | 71.4 dB (ff_hot, 0.8 V) to 76.6 dB (ss_cold, 1.0 V) | extracted int1 | ota1_ac at each corner, vicm 0.8 V and 1.0 V |
+| ota2_input_cm | within 20 mV | -4.96 mV (ff_hot) to 1.40 mV (ss_cold) | extracted int1 | op at each corner |
+| comparator_gap | 2 ns or more | 2.86 ns (ff_hot) to 4.38 ns (ss_hot) | schematic | comparator at each corner |
+| comparator_slack | 0 ns or more | 2.61 ns (ff_hot) to 3.94 ns (ss_hot) | schematic | comparator at each corner |
+| comparator_tie, comparator_decisions | 0 | 0 at every corner | schematic | comparator at each corner |
+| dclk_inside_phi2d | 0 ns or more | 1.07 ns (ff_hot) to 1.68 ns (ss_hot) | schematic | comparator at each corner |
+
+### 2.7 Planted faults
+
+| Fault | What it plants | Caught by | Run |
 |---|---|---|---|
-| ota1_settle_residue | 0.1 mV or less per side | 0.13 mV (ss_hot) to 0.54 mV (ff_hot), unmet | ota1_settle at each corner |
-| op_margin | 50 mV or more | 69.5 mV (ss_hot) to 112.6 mV (ss_cold) | op at each corner |
-| op_margin_input_cm | 50 mV or more | 68.9 mV (ss_hot, 0.8 V) | op at each corner, vicm 0.8 V and 1.0 V |
-| ota1_gain_input_cm | 66 dB or more | 68.6 dB (ff_hot, 0.8 V) | ota1_ac at each corner, vicm 0.8 V and 1.0 V |
-| ota2_input_cm | within 20 mV | -2.1 mV to 8.0 mV | op at each corner |
-| comparator_gap | 2 ns or more | 2.86 ns (ff_hot) to 4.38 ns (ss_hot) | comparator at each corner |
-| comparator_slack | 0 ns or more | 2.61 ns (ff_hot) | comparator at each corner |
-| comparator_tie, comparator_decisions | 0 | 0 | comparator at each corner |
-| dclk_inside_phi2d | 0 ns or more | 1.07 ns (ff_hot) | comparator at each corner |
+| clockgen_dclk_early_tap (tests/faults/) | the decimator clock's lag chain tapped from the early phase ph2 in place of ph2d | row dclk_inside_phi2d: -0.48 ns (ss_hot) to -0.30 ns, below 0 at all four corners | faults check of gibis.toml (comparator at each corner, schematic) |
+| layout_sum_via_missing (tests/faults/) | via1 left out of the stack that joins each summing-node trunk to its input gate bar | LVS: 33 nets in the layout against 31 in the schematic, sum_p and sum_n each lack an input gate | faults check of int1.toml (`make layout` on the patched copy) |
 
-The summing-node residue misses because the output common mode of OTA1 drifts
-slowly after the DAC step and the summing nodes follow it through Cf1. A
-private variant of the bench, run while designing and not committed, printed
-the differential residue as less than 1 uV at tt and ff_hot, so the codes do
-not show the drift. The row stays on the pending list.
+### 2.8 CI time
+
+The whole of `.ci/run` on a clean clone of commit 903a7a1, on this machine
+with 8 cores and nothing else running, HOME an empty folder, took 25 min 36 s
+of wall time, with gibis_int1 extracted in every bench that holds it. The
+ngspice CPU time that the conversion runs print (scripts/cpu_summary.py) summed
+to 9393 s (2.61 h) over 15 runs: supply 4514 s (7 runs), ripple 4059 s
+(7 runs) and transfer 821 s (one run); the other 80 runs (the short benches,
+their mismatch samples and the fault runs) print no CPU time. The shell's
+`times` gave 172 min 31 s of user time and 39 s of system time over every
+process of the run, tools included. A 2-core machine of this speed would need
+at least 86 minutes for that CPU time, inside CI's 120 minutes. The speed of
+the machine matters: an earlier machine of the same kind ran the same benches
+about 3.3 times slower (note on CI time).
+
+### 2.9 Other runs
 
 Other runs of the design review record were made by the commands named in the
 table below.
 
-| Case | Result | Run |
-|---|---|---|
-| Conversion at +0.95 V (overload edge) | code 15974, exact value 15974.27, line 15974.4 | `make overrange` (tt) |
-| Conversion at input common mode 0.8 V and 1.0 V | code 11469 at +0.4 V in both | `signoff sim benches/convert.toml convert --corner ss_cold --at vicm=0.8` (and 1.0) |
-| CPU time of one conversion | 757 s for 15 us of reset and one conversion, about 9 minutes per conversion | `benches/convert.sp` at ss_cold through `signoff sim` |
-| Whole CI run | about 58 minutes on 8 cores, 53 minutes of it in the spec check | `.ci/run` on a clean clone |
+| Case | Result | Source | Run |
+|---|---|---|---|
+| Conversion at +0.95 V (overload edge) | code 15974, exact value 15974.27, line 15974.4 | schematic (before gibis_int1 was drawn) | `make overrange` (tt) on commit a2971c2 |
+| Conversion at input common mode 0.8 V and 1.0 V | code 11469 at +0.4 V in both | schematic (before gibis_int1 was drawn) | `signoff sim benches/convert.toml convert --corner ss_cold --at vicm=0.8` (and 1.0) on commit a2971c2 |
+| B with and without `set xtrtol=7` | 14 conversions, each with and without the setting, within one count (supply, ripple and transfer at tt and ss_cold) | extracted int1 | `make xtrtol-compare`, on the content of commit 298a7ba and on commit 99e8bd8 (note on xtrtol) |
 
 The comparator, the latches and the clock generator draw 63.5 uW at tt in the
-comparator bench (each clock output loaded with 0.2 pF), against 30 uW in the
-plan's power budget. The analog total stays within the plan's 183 uW.
+comparator bench on commit a2971c2 (each clock output loaded with 0.2 pF,
+schematic), against 30 uW in the plan's power budget. The analog total of the
+CI run, 186 uW in the transfer bench, is 3 uW over the plan's 183 uW budget
+(175.7 uW on commit a2971c2; the bias of DR18 in the design review record,
+with its replica and diode legs, came in between; the power of each block was
+not measured here) and within the specification's 360 uW.
 
 ## 3. Use
 
@@ -123,8 +275,8 @@ pytest, and the klayout package that draws the layout) in a private
 environment, builds with `make` (the decimator library and the GDS of
 gibis_int1), runs `make test`, then runs `signoff run` whole on every
 configuration in `signoff/` (gibis.toml and int1.toml), prints
-`signoff/pending`, and prints its wall time and the ngspice CPU time summed
-over its runs (scripts/cpu_summary.py).
+`signoff/pending`, and prints its wall time, the ngspice CPU time summed
+over its runs (scripts/cpu_summary.py) and the shell's `times`.
 
 Longer runs have make targets of their own, and their recorded results are in
 section 2.

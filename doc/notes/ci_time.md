@@ -54,4 +54,13 @@ the converter's codes, so it is not taken.
 
 ## 3. Result
 
-@CIRESULT@
+The whole of `.ci/run` on a clean clone of commit 903a7a1, on the faster of
+the two machines (8 cores, nothing else running), took 25 min 36 s of wall
+time with gibis_int1 extracted in every bench that holds it, against 53 to
+58 minutes before. The conversion runs printed 9393 s of ngspice CPU time
+(supply 4514 s in 7 runs, ripple 4059 s in 7 runs, transfer 821 s), and the
+shell's `times` gave 172 min 31 s of user time over every process of the run
+(README, section 2.8). On the slower machine of the profiles above the same
+CPU time would be about 3.3 times as long, so a 2-core machine of that speed
+would not finish inside CI's 120 minutes; at the speed of the faster machine
+the CPU time alone is 86 minutes on 2 cores.
