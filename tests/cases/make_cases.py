@@ -75,7 +75,7 @@ open(HERE / "wrdata_held_in_reset.txt", "w").write(text(NAMES, data3))
 
 # the two conversions of wrdata_two_conversions.txt one count apart in
 # opposite directions (21543 in place of 21542, 8485 in place of 8486)
-events4 = [(when, dict(change, count={21542: 21543, 8486: 8485}.get(change.get("count"),
-                                                                   change.get("count"))))
-           if "count" in change else (when, change) for when, change in EVENTS]
+MOVED = {21542: 21543, 8486: 8485}
+events4 = [(when, dict(change, count=MOVED[change["count"]]) if change.get("count") in MOVED
+            else change) for when, change in EVENTS]
 open(HERE / "wrdata_two_conversions_moved.txt", "w").write(text(NAMES, rows(events4)))
