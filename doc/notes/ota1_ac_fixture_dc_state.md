@@ -30,5 +30,7 @@ the printed digits and the common-mode phase margin moved from 83.319 deg to
 83.315 deg (`signoff sim signoff/gibis.toml ota1_ac --corner tt`). At the
 crossing the bench with the limited fixtures gave 77.07 dB, 94.41 MHz,
 80.07 deg and 85.93 deg at input common mode 1.0 V (`signoff sim
-benches/crossings.toml ota1_ac --corner ss_cold_1v89`), and `make crossings`
-was run again with it (README, section 2.4).
+benches/crossings.toml ota1_ac --corner ss_cold_1v89`). Both runs were made
+on commit 99e8bd8 with the limited fixtures in the working tree, gibis_int1
+extracted and the other cells schematic. `make crossings` was then run again
+on commit 3bd88de, which holds the change (README, section 2.4).
