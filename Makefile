@@ -36,6 +36,25 @@ convert: $(COSIM)
 overrange: $(COSIM)
 	$(MAKE) convert VIN=0.95 CORNER=tt
 
+# one transistor conversion pair at +0.4 V at tt with the comparator bit
+# saved at every dclk edge; the decisions are written to the flow bench's case
+.PHONY: bitstream
+BITSTREAM        := $(BUILD)/bitstream
+BITSTREAM_SOURCE ?= commit $(shell git describe --always --dirty 2>/dev/null)
+
+bitstream: all
+	rm -rf $(BITSTREAM)
+	signoff sim benches/bitstream.toml bitstream --corner tt --at vin=0.4 --out $(BITSTREAM)
+	$(PYTHON) scripts/bitstream.py $(BITSTREAM)/spec/bitstream/tt_vin_0.4 \
+	    tests/cases/decimator_flow_bitstream.txt --source "$(BITSTREAM_SOURCE)" \
+	    --corner "tt (1.80 V, 27 C), input +0.4 V" \
+	    --command "make bitstream (signoff sim benches/bitstream.toml bitstream --corner tt --at vin=0.4)"
+
+# supply power of each analog block at typical, printed as name_uw figures
+.PHONY: block-power
+block-power:
+	signoff sim benches/block_power.toml block_power --corner tt
+
 # the ripple edge moved through the cycle in 12 steps; the table of shifts is
 # written to build/ripple_sweep/table.md
 .PHONY: ripple-sweep

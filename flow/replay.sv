@@ -1,0 +1,61 @@
+// ==============================================================================
+// replay.sv  Recorded decisions into the routed decimator netlist
+// ==============================================================================
+`timescale 1ns / 1ps
+
+module gibis_replay;
+
+    parameter int    EDGES       = 1;
+    parameter int    START       = 0;
+    parameter int    CONVERSIONS = 1;
+    parameter string STIMULUS    = "stimulus.mem";
+    parameter string WAVES       = "replay.vcd";
+
+    localparam real HALF_PERIOD = 151.5 / 2;
+    localparam int  CYCLES      = 256;
+
+    logic        dclk     = 1'b0;
+    logic        rst_n    = 1'b0;
+    logic        decision = 1'b0;
+    logic        intrst;
+    logic        valid;
+    logic [13:0] code;
+    logic [14:0] count;
+    logic [1:0]  stimulus [EDGES];
+
+    gibis_decimator dut (
+        .dclk     (dclk),
+        .rst_n    (rst_n),
+        .decision (decision),
+        .intrst   (intrst),
+        .valid    (valid),
+        .code     (code),
+        .count    (count)
+    );
+
+    // Inputs change half a period ahead of the edge that samples them, and
+    // the waveform covers exactly the whole conversions from the release of
+    // rst_n on, so that the activity is that of conversions alone.
+    initial begin
+        $readmemb(STIMULUS, stimulus);
+        for (int edge_index = 0; edge_index < START + CONVERSIONS * CYCLES; edge_index++) begin
+            {rst_n, decision} = stimulus[edge_index];
+            if (edge_index == START) begin
+                $dumpfile(WAVES);
+                $dumpvars(0, dut);
+            end
+            #(HALF_PERIOD) dclk = 1'b1;
+            #(HALF_PERIOD) dclk = 1'b0;
+
+            if (edge_index >= START && (edge_index - START) % CYCLES == CYCLES - 1) begin
+                if ($isunknown({intrst, valid, code, count}))
+                    $display("replay unknown %b %b %b %b", intrst, valid, code, count);
+                else
+                    $display("replay conversion valid %0d count %0d code %0d", valid, count, code);
+            end
+        end
+        $display("replay done");
+        $finish;
+    end
+
+endmodule

@@ -64,6 +64,6 @@ The error of a decimator that divides by 256 depends on where it divides. Dividi
 
 ## 5. Verification status
 
-`make test` covers the ideal model, the conversion reader and a cosimulation of the RTL in ngspice. The self-checking bench, the reset test in Icarus and the OpenROAD flow were not run here.
+`make test` covers the ideal model, the conversion reader and a cosimulation of the RTL in ngspice. The command bench decimator_bench (scripts/decimator_bench.py) runs the self-checking testbench against scripts/ideal.py under Icarus and Verilator and the reset test under Icarus, and the command bench decimator_flow takes the decimator through the stock OpenROAD flow. Their cases and results are in the notes on the decimator bench and the decimator flow.
 
-Note that code and count are unknown in Icarus until the first dclk edge while rst_n is low, when rst_n starts low at time zero without a falling edge. intrst and valid are known from time zero. A reset test must therefore clock dclk during reset or drive rst_n high and then low.
+Note that code and count stay unknown in Icarus until the first dclk edge when rst_n is low by its declaration, with no event at time zero. A procedural `rst_n = 0` at time zero is an x to 0 falling edge in Icarus 13 and clears the registers at once. The reset test covers the declaration case, which is the harder one.

@@ -1,0 +1,77 @@
+# Decimator Through the Stock Flow
+
+## 1. Design
+
+gibis_decimator (with gibis_sequencer) goes through the stock OpenROAD flow on
+sky130hd with the settings in flow/config.mk and the constraints in
+flow/constraint.sdc. scripts/decimator_flow.py runs the flow in a work folder
+of its own (under $SIGNOFF_DIR when signoff starts it), then times the final
+database once for each Liberty corner with a 5 % derate (early 0.95, late
+1.05), counts the violations, replays a recorded transistor conversion into
+the routed netlist, and reports the power at that activity. Synthesis runs
+with -noabc, placement with OR_SEED 1, and the flow with two cores.
+
+The corners are given in the following table. Both Liberty corners lie outside
+the converter's 1.71 V to 1.89 V and -40 C to 85 C.
+
+| Corner | Liberty | Use |
+|---|---|---|
+| slow | ss_100C_1v60 | repair in the flow, setup and hold slack |
+| fast | ff_n40C_1v95 | repair in the flow, setup and hold slack |
+| typical | tt_025C_1v80 | power |
+
+## 2. Port budgets
+
+The clock is dclk at 151.5 ns. The budgets of the ports are listed below.
+
+| Port | Budget | Reason |
+|---|---|---|
+| decision | arrives 4.5 ns before the dclk edge, holds 0.4 of a period after it | the bit latch settles inside the non-overlap gap, and dclk rises only a few ns later inside phi2d |
+| rst_n | 0.4 to 0.6 of a period after the edge | it rises with clk, about half a period after dclk |
+| outputs | settled 0.45 of a period after the edge | intrst must be settled before the next phi1 |
+| rst_n to outputs | not timed | its rise changes no output, its fall is an asynchronous reset |
+
+The decision lead was measured in the bit stream run (section 3), whose
+closest edge gave 5.08 ns at tt with gibis_int1 extracted and the other cells
+on their schematic. It was not measured at the other corners. The comparator
+bench's gap, phase lag and dclk figures at ff_hot (schematic) are 0.9 ns
+shorter in total than at tt, which puts the ff_hot lead near 4.2 ns, below the
+4.5 ns budget. The fast Liberty corner has 2.99 ns of setup slack on that
+path, which covers the difference, but the SDC itself does not.
+
+## 3. Bit stream
+
+`make bitstream` runs benches/bitstream.sp (the convert bench with two
+conversions and the bit, dclk and rst_n written at the simulator's own
+timepoints) at tt and +0.4 V, and scripts/bitstream.py samples the bit at
+every rising dclk edge. The script checks that the double sum of each whole
+conversion gives the B and code that the run printed, and writes
+tests/cases/decimator_flow_bitstream.txt. The replay holds rst_n low for the
+recorded reset edges, releases it half a period before the first counted
+edge, and dumps the waveform over exactly the whole conversions that follow.
+The netlist must return the recorded B and code for each of them.
+
+## 4. Results
+
+The figures below were made by `signoff sim build/flow/scratch.toml
+decimator_flow` (a scratch configuration that includes signoff/gibis.toml and
+adds the bench), on commit a7e592d with the flow files not yet committed. The
+slack and power are those of the routed netlist with the flow's own extracted
+wiring parasitics (6_final.spef). The power uses the bit stream of the transistor run at tt (gibis_int1 extracted,
+the other cells on their schematic), B 21542 and code 11469 in both
+conversions.
+
+| Figure | Result |
+|---|---|
+| Setup slack, slow / fast | 0.254 ns / 2.990 ns |
+| Hold slack, slow / fast | 0.876 ns / 0.282 ns |
+| Routing DRC, antenna nets, unrouted nets | 0, 0, 0 |
+| Power at tt, conversion activity | 33.9 uW |
+| Wall time, tool CPU time | 147 s, 216 s |
+
+## 5. Failures and fixes
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Setup slack -23.7 ns from rst_n to valid | rst_n drives intrst and valid through a gate, so its input budget and the output budget were added | The path is not timed, because the rise of rst_n changes no output |
+| Setup slack -0.24 ns from decision at the slow corner with a 4 ns budget | The 5 % derate was added after the flow had repaired to zero slack | Budget set from the measured lead (4.5 ns), and the flow repairs to a 0.5 ns setup margin |
