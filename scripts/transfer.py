@@ -4,7 +4,9 @@
 # ==============================================================================
 """Runs three conversions of gibis_adc back to back (+0.75, -0.6, +0.05 V) and
 prints error_lsb and analog_uw. Each input follows a large opposite state, so
-integrator reset residue shows in the error."""
+integrator reset residue shows in the error. The model's block runs follow in
+a folder of their own at the same corner, and model_error_lsb is the largest
+|model code - transistor code| at the three inputs."""
 
 import os
 import re
@@ -12,9 +14,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from conversions import read_conversions, worst  # noqa: E402
 from ideal import line_code  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import blocks as model_blocks, loop as model_loop, measures as model_measures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 INPUTS = (0.75, -0.6, 0.05)
@@ -135,6 +142,21 @@ def spice_init(environ):
     return path
 
 
+def model_errors(inputs, records, model_codes):
+    """Model code less transistor code, one per conversion, in order."""
+    if len(records) != len(inputs) or len(model_codes) != len(inputs):
+        raise ValueError(f"{len(records)} conversions and {len(model_codes)} model codes,"
+                         f" expected {len(inputs)} of each")
+    return [int(code) - record.code for code, record in zip(model_codes, records)]
+
+
+def largest(differences):
+    """Largest magnitude of the model's differences, in LSB."""
+    if len(differences) == 0:
+        raise ValueError("no model differences")
+    return max(abs(value) for value in differences)
+
+
 def main():
     try:
         spice_init(os.environ)
@@ -157,6 +179,17 @@ def main():
               f" ideal {float(line_code(value)):.2f}, error {error:+.2f} LSB")
     print(f"error_lsb = {abs(worst(errors)):.3f}")
     print(f"analog_uw = {analog_power(vdd, read_figures(run.stdout)) * 1e6:.2f}")
+
+    try:
+        params, _, _ = model_blocks.from_environment(folder / "model")
+        model_codes = model_loop.codes(np.array(INPUTS), params)
+        differences = model_errors(INPUTS, records, model_codes)
+    except (model_blocks.BlockError, model_measures.MeasureError, ValueError) as error:
+        sys.exit(f"model: {error}")
+    for value, code, difference in zip(INPUTS, model_codes, differences):
+        print(f"input {value:+.3f} V: model code {int(code)}, model less transistors"
+              f" {difference:+d} LSB")
+    print(f"model_error_lsb = {largest(differences)}")
 
 
 if __name__ == "__main__":
