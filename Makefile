@@ -50,6 +50,21 @@ bitstream: all
 	    --corner "tt (1.80 V, 27 C), input +0.4 V" \
 	    --command "make bitstream (signoff sim benches/bitstream.toml bitstream --corner tt --at vin=0.4)"
 
+# datasheet tables from a whole run of signoff/gibis.toml and make overrange,
+# then the plots; DATASHEET_SOURCE names the runs in the tables
+.PHONY: datasheet-data plots
+DATASHEET_SPEC      ?= $(BUILD)/signoff/gibis/spec
+DATASHEET_OVERRANGE ?= $(BUILD)/signoff/convert.sim.convert/spec/convert/tt_vin_0.95
+DATASHEET_SOURCE    ?= commit $(shell git describe --always --dirty 2>/dev/null)
+
+datasheet-data:
+	$(PYTHON) doc/plots/collect.py $(DATASHEET_SPEC) $(DATASHEET_OVERRANGE) "$(DATASHEET_SOURCE)"
+
+plots:
+	$(PYTHON) doc/plots/transfer_error.py doc/transfer_error.png
+	$(PYTHON) doc/plots/noise_budget.py doc/noise_budget.png
+	$(PYTHON) doc/plots/ripple_sweep.py doc/ripple_sweep.png
+
 # supply power of each analog block at typical, printed as name_uw figures
 .PHONY: block-power
 block-power:
