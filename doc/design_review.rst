@@ -29,8 +29,9 @@ project is marked as not yet covered.
      - Serious
      - Input gain 0.8 (four of five Cs1 units sample the input) and
        code = round(B x 160/255) - 2048.
-     - ``make overrange`` (transistor conversion at +0.95 V at tt). The model
-       sweep over 1.0 V is not yet covered.
+     - ``make overrange`` (code 15974 at +0.95 V at tt, extracted int1, one
+       code above the model) and the model bench's sweep over 1.0 V, whose
+       overload edge lies at 1.14 V to 1.16 V, beyond full scale.
    * - DR2
      - OTA1 slews on the 0.9 V DAC step, not on the state step. A 20 uA tail
        left 2.7 time constants of settling and an 11 LSB error at +0.4 V.
@@ -78,7 +79,9 @@ project is marked as not yet covered.
        40 uV.
      - Serious
      - Input pair of 60 um2 or more per device.
-     - Not yet covered (the model's noise figure).
+     - Row noise of the model bench at every corner, with the breakdown by
+       source in the datasheet (OTA1 flicker 18.1 to 20.3 uV, total 24.9 to
+       31.5 uV).
    * - DR9
      - A NAND SR latch gives Q = Qb = 1 on a tie, which closed both DAC
        selects.
@@ -112,7 +115,9 @@ project is marked as not yet covered.
        scale.
      - Minor
      - All-ones and all-zeros streams among the decimator's cases.
-     - The cosimulation smoke test. The self-checking bench is not yet built.
+     - The self-checking bench decimator_bench (all ones to B 32640 and all
+       zeros, each also with the unused last decision inverted), and the
+       planted fault decimator_accumulator_short.
    * - DR15
      - dclk released the reset late enough to race phi1 at ff_hot.
      - Minor

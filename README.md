@@ -53,17 +53,24 @@ transfer, startup, op, ota1_ac, ota1_offset and ota1_settle) simulates the
 extracted cell, with the rest of the converter on its schematic. Those figures
 are marked "extracted int1". The benches without gibis_int1 (ota2_ac and
 comparator) give schematic figures. Apart from the decimator, which runs as
-Verilator logic in the same transient through d_cosim, every figure comes from
-the kit's transistors, resistors and capacitors in ngspice.
+Verilator logic in the same transient through d_cosim, every transistor figure
+comes from the kit's transistors, resistors and capacitors in ngspice. The
+rows inl, inl_stretch and noise come from the numpy model (model/), whose
+parameters the model bench takes from block runs at the same corner (with
+gibis_int1 extracted). The decimator rows come from its RTL in Icarus and
+Verilator and from its routed netlist in the stock OpenROAD flow. The
+datasheet (doc/datasheet.md) gives the same figures with plots, the noise
+budget and the power by block.
 
 Unless a row says otherwise, a figure was made by the whole sign-off run of CI
-(`.ci/run` on a clean clone of commit 903a7a1, `signoff run` on
+(`.ci/run` on a clean clone of commit f73ad54, `signoff run` on
 signoff/gibis.toml and signoff/int1.toml), and the Run column names the bench
 and corners. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and
 cap high), ss_hot (1.71 V, 85 C, res and cap high) and ff_hot (1.89 V, 85 C,
-res and cap low). Both configurations ended SIGNOFF OPEN: every row that is
-not met, and every part that is not built yet, is on the pending list
-(signoff/pending), so the converter is not signed off.
+res and cap low). signoff/gibis.toml ended SIGNOFF PASS, with every row, the
+total-power goal and the three planted faults of that configuration passed.
+signoff/int1.toml ended SIGNOFF OPEN, because its two OTA1 rows are on the
+pending list (section 2.3), so the drawn first integrator is not signed off.
 
 ### 2.2 Rows of the specification
 
@@ -85,8 +92,18 @@ not met, and every part that is not built yet, is on the pending list
 | ota2_cm_phase_margin | 45 deg or more | 74.5 deg (ss_hot) to 77.2 deg (ff_hot) | schematic | ota2_ac at each corner |
 | ota1_offset | sigma 2 mV or less | sigma 1.01 mV | extracted int1 | ota1_offset at tt, 30 samples |
 | startup | 10 us or less | 4.25 us (ff_hot) to 6.52 us (ss_cold) | extracted int1 | startup at each corner |
-| inl, inl_stretch, noise, model_agreement | | not built yet | | model |
-| decimator rows | | not built yet | | decimator bench and flow |
+| inl | 6 LSB or less | 1.12 LSB (ss_hot) to 1.36 LSB (tt) | model | model at each corner |
+| inl_stretch | 2 LSB or less (stretch) | 1.36 LSB, met | model | model at each corner |
+| noise | 40 uV or less | 24.9 uV (ss_cold) to 31.5 uV (ff_hot), an estimate from .noise and kT/C | model | model at each corner |
+| model_agreement | 4 LSB or less | 0 LSB at the three transfer inputs | model against extracted int1 | transfer at tt |
+| decimator_failures | 0 | 0 (Icarus and Verilator) | RTL | decimator_bench |
+| decimator_unknowns | 0 | 0 in 2096 samples | RTL (Icarus) | decimator_bench |
+| decimator_conversions | 64 or more | 72 | RTL | decimator_bench |
+| decimator_setup_slack | 0 ns or more | 0.254 ns (slow corner, 2.990 ns at the fast corner) | routed netlist | decimator_flow |
+| decimator_hold_slack | 0 ns or more | 0.282 ns (fast corner, 0.876 ns at the slow corner) | routed netlist | decimator_flow |
+| decimator_violations | 0 | 0 (routing DRC 0, antenna nets 0, unrouted nets 0) | routed layout | decimator_flow |
+| decimator_power | 360 uW or less | 33.9 uW | routed netlist, bit stream of a transistor run at tt | decimator_flow |
+| total power (goal) | 360 uW or less | 219.9 uW (186.0 + 33.9) | extracted int1 and routed netlist | transfer and decimator_flow |
 
 The supply and ripple shifts of 1 LSB come from B moving by one or two counts
 of its 255 x 256 / 2 range (for example B 21543 at 1.71 V and 21541 at
@@ -223,20 +240,23 @@ design review record in doc/). They come from the same CI run.
 | Fault | What it plants | Caught by | Run |
 |---|---|---|---|
 | clockgen_dclk_early_tap (tests/faults/) | the decimator clock's lag chain tapped from the early phase ph2 in place of ph2d | row dclk_inside_phi2d: -0.48 ns (ss_hot) to -0.30 ns, below 0 at all four corners | faults check of gibis.toml (comparator at each corner, schematic) |
+| bias_reference_diode_wide (tests/faults/) | the bias reference diode of gibis_bias drawn 400 um wide in place of 40 um, so every tail runs at a tenth of its current and OTA1 no longer slews the DAC step within phi2 | row inl of the model: 6843 LSB (ff_hot) to 9987 LSB (tt), above 6 LSB at all four corners | faults check of gibis.toml (model at each corner) |
+| decimator_accumulator_short (tests/faults/) | the second accumulator sized to the 14-bit code, so B above 16383 wraps | row decimator_failures: 35844 mismatches at tt | faults check of gibis.toml (decimator_bench) |
 | layout_sum_via_missing (tests/faults/) | via1 left out of the stack that joins each summing-node trunk to its input gate bar | LVS: 33 nets in the layout against 31 in the schematic, sum_p and sum_n each lack an input gate | faults check of int1.toml (`make layout` on the patched copy) |
 
 ### 2.8 CI time
 
-The whole of `.ci/run` on a clean clone of commit 903a7a1, on this machine
-with 8 cores and nothing else running, HOME an empty folder, took 25 min 36 s
+The whole of `.ci/run` on a clean clone of commit f73ad54, on this machine
+with 8 cores and nothing else running, HOME an empty folder, took 28 min 29 s
 of wall time, with gibis_int1 extracted in every bench that holds it. The
 ngspice CPU time that the conversion runs print (scripts/cpu_summary.py) summed
-to 9393 s (2.61 h) over 15 runs: supply 4514 s (7 runs), ripple 4059 s
-(7 runs) and transfer 821 s (one run); the other 80 runs (the short benches,
+to 9908 s (2.75 h) over 15 runs: supply 4580 s (7 runs), ripple 4443 s
+(7 runs) and transfer 884 s (one run, with the model's block runs); the other
+93 runs (the short benches, the model bench, the decimator bench and flow,
 their mismatch samples and the fault runs) print no CPU time. The shell's
-`times` gave 172 min 31 s of user time and 39 s of system time over every
+`times` gave 191 min 38 s of user time and 71 s of system time over every
 process of the run, tools included. A 2-core machine of this speed would need
-at least 86 minutes for that CPU time, inside CI's 120 minutes. The speed of
+at least 96 minutes for that CPU time, inside CI's 120 minutes. The speed of
 the machine matters: an earlier machine of the same kind ran the same benches
 about 3.3 times slower (note on CI time).
 
@@ -247,17 +267,20 @@ table below.
 
 | Case | Result | Source | Run |
 |---|---|---|---|
-| Conversion at +0.95 V (overload edge) | code 15974, exact value 15974.27, line 15974.4 | schematic (before gibis_int1 was drawn) | `make overrange` (tt) on commit a2971c2 |
+| Conversion at +0.95 V (overload edge) | code 15974, exact value 15973.65, line 15974.4, model 15973 | extracted int1 | `make overrange` (tt) on commit a7e592d |
+| Power by block at tt | gibis_int1 107.3 uW, gibis_bias 32.2 uW, gibis_clockgen 22.6 uW, gibis_int2 17.9 uW, reference 3.8 uW, comparator 1.4 uW, switches and adder 1.0 uW, total 186.2 uW | extracted int1 | `make block-power` on commit a7e592d |
+| Comparator bit at every dclk edge of two conversions at +0.4 V | B 21542 and code 11469 in both, bit settled 5.08 ns or more before dclk | extracted int1 | `make bitstream` (tt) on commit a7e592d, kept as tests/cases/decimator_flow_bitstream.txt |
 | Conversion at input common mode 0.8 V and 1.0 V | code 11469 at +0.4 V in both | schematic (before gibis_int1 was drawn) | `signoff sim benches/convert.toml convert --corner ss_cold --at vicm=0.8` (and 1.0) on commit a2971c2 |
 | B with and without `set xtrtol=7` | 14 conversions, each with and without the setting, within one count (supply, ripple and transfer at tt and ss_cold) | extracted int1 | `make xtrtol-compare`, on the content of commit 298a7ba and on commit 99e8bd8 (note on xtrtol) |
 
 The comparator, the latches and the clock generator draw 63.5 uW at tt in the
 comparator bench on commit a2971c2 (each clock output loaded with 0.2 pF,
-schematic), against 30 uW in the plan's power budget. The analog total of the
-CI run, 186 uW in the transfer bench, is 3 uW over the plan's 183 uW budget
-(175.7 uW on commit a2971c2; the bias of DR18 in the design review record,
-with its replica and diode legs, came in between; the power of each block was
-not measured here) and within the specification's 360 uW.
+schematic), against 30 uW in the plan's power budget. In the converter they
+draw 24.0 uW (`make block-power`), because their real loads are lighter than
+the bench's 0.2 pF. The analog total, 186 uW, is 3 uW over the plan's 183 uW
+budget, mostly in gibis_bias (32.2 uW against 27 uW), whose replica and diode
+legs came with DR18 of the design review record, and within the
+specification's 360 uW.
 
 ## 3. Use
 
@@ -271,7 +294,8 @@ make test
 ```
 
 CI (`.ci/run`) installs the Python packages of `requirements.txt` (numpy,
-pytest, and the klayout package that draws the layout) in a private
+pytest, the klayout package that draws the layout, and matplotlib for the
+datasheet's plots) in a private
 environment, builds with `make` (the decimator library and the GDS of
 gibis_int1), runs `make test`, then runs `signoff run` whole on every
 configuration in `signoff/` (gibis.toml and int1.toml), prints
@@ -288,13 +312,18 @@ section 2.
 | `make crossings` | Each block's shortest bench at the six corner crossings, then one conversion at the worst |
 | `make ripple-sweep` | The ripple bench at 12 edge times through the cycle, at tt or at the corners that RIPPLE_CORNERS names |
 | `make overrange` | One conversion at +0.95 V |
+| `make block-power` | The supply power of each analog block at tt |
+| `make bitstream` | Two conversions at +0.4 V at tt that record the comparator bit at every dclk edge for the flow bench (tests/cases/decimator_flow_bitstream.txt) |
+| `make datasheet-data` | The datasheet's tables in doc/data/ from a whole run of signoff/gibis.toml and `make overrange` |
+| `make plots` | The datasheet's plots from doc/data/ (matplotlib) |
 | `make xtrtol-compare` | The supply, ripple and transfer conversions at tt and ss_cold without `set xtrtol=7`, against the same runs with it |
 
 ## 4. Tools
 
 The project needs these tools on the PATH: ngspice 45 (with `vlnggen`),
-Verilator 5, GNU make, Python 3.11 with venv, and `signoff`, the sign-off
-command of this design flow. signoff judges every row of the specification
+Verilator 5, Icarus Verilog 12 or later (`iverilog`, `vvp`), Yosys and
+OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, GNU make, Python 3.11
+with venv, and `signoff`, the sign-off command of this design flow. signoff judges every row of the specification
 from the project's benches. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list (`signoff/pending`), so the design is not signed off.
@@ -312,9 +341,12 @@ The repository is laid out as follows.
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and the levels gibis_modulator and gibis_adc |
 | rtl/ | Decimator, sequencer and cosimulation wrapper (SystemVerilog) |
+| verification/ | Self-checking testbench and reset test of the decimator (SystemVerilog) |
+| flow/ | Stock-flow settings, constraints and Tcl of the decimator on sky130hd |
+| model/ | numpy model of the converter's errors and noise, and its bench |
 | benches/ | ngspice decks of the rows, `convert.sp` behind `make convert`, and the crossing corners (crossings.toml) |
 | layout/ | Layout script of gibis_int1 (klayout.db) and its picture |
 | scripts/ | Ideal loop, conversion reader, figures of the conversion benches, crossings, ripple sweep and xtrtol tables, CPU time summary |
 | signoff/ | Configurations (gibis.toml, int1.toml), the locked limits and the pending list |
 | tests/ | pytest tests, their input cases, the planted faults (tests/faults/) and the cosimulation smoke deck |
-| doc/ | Design review record and notes on design failures |
+| doc/ | Datasheet, design review record, notes on design failures, the plots' scripts (doc/plots/) and recorded tables (doc/data/) |

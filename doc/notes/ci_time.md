@@ -64,3 +64,9 @@ shell's `times` gave 172 min 31 s of user time over every process of the run
 CPU time would be about 3.3 times as long, so a 2-core machine of that speed
 would not finish inside CI's 120 minutes; at the speed of the faster machine
 the CPU time alone is 86 minutes on 2 cores.
+
+With the model bench at four corners, the decimator bench and flow, and two
+more planted faults, `.ci/run` on a clean clone of commit f73ad54 took
+28 min 29 s of wall time on the faster machine, with 9908 s of ngspice CPU in
+the conversion runs and 191 min 38 s of user time in all (README, section
+2.8). That CPU time alone is 96 minutes on 2 cores at this speed.

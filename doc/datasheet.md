@@ -1,0 +1,366 @@
+# Gibis 14-bit incremental delta-sigma ADC
+
+## 1. Description
+
+Gibis is a 14-bit incremental delta-sigma ADC on SKY130 for the housekeeping
+channel of a radio chip (RSSI detector, battery divider and temperature sense).
+It converts a DC differential input of +/-1.0 V full scale in 256 cycles of a
+6.6 MHz clock, one code every 38.8 us (25.8 kS/s), with one LSB of 122.07 uV.
+It shares its 1.8 V supply with the baseband logic, and it is built so that
+its code moves as little as possible when that logic disturbs the supply.
+
+The loop is a second-order single-loop CIFF modulator with a one-bit
+quantizer, reset at the start of every conversion. It is fully differential
+from the bottom-plate sampling switches to the comparator. Both integrators use
+telescopic cascode OTAs with switched-capacitor common-mode feedback, so supply
+and ground disturbances arrive as common mode and cancel between the halves.
+The decimator (two cascaded accumulators, CoI2) is synthesisable
+SystemVerilog. The sampling clock, a 1.0 V differential reference and a 10 uA
+bias current come from outside.
+
+The block diagram shows the converter.
+
+```
+             vrefp vrefn            vrefp_s vrefn_s  ibias
+               |     |                  |      |       |
+               v     v                  v      v       v
+ vin_p --+-> [gibis_sw1]--[gibis_int1]--+--[gibis_sw2]--[gibis_int2]--+
+ vin_n --|     ^  DAC        x1         |                   x2        |
+         |     |                        |   [gibis_bias] vcmi vcmo    |
+         |     | bit                    v                             v
+         +------------------------> [gibis_adder] <-------------------+
+               |                        | cmp_p cmp_n
+               |                        v
+               +---------------- [gibis_comparator] <-- strobe, phi2
+                                        | bit
+ clk --> [gibis_clockgen] --> phases    v
+                              dclk --> [gibis_decimator] --> code[13:0], valid
+ rst_n -------------------------------------^         | intrst
+                                                     v
+                                              integrator reset
+```
+
+The loop obeys the difference equations below, with x1 and x2 the
+differential integrator outputs, u the differential input and v = +/-1 the
+decision.
+
+    y[n]    = g u + c1 x1[n] + c2 x2[n]        v[n] = sign(y[n])
+    x1[n+1] = x1[n] + a1 (g u - v[n] Vref)
+    x2[n+1] = x2[n] + a2 x1[n]
+
+The coefficients are g = 0.8, a1 = a2 = 0.25, c1 = 8 and c2 = 16. The input
+gain of 0.8 keeps the loop out of overload over the whole input range. The
+decimator forms B, the double sum of the bits of the first 255 decisions, and
+the code is round(B x 160 / 255) - 2048, limited to 0 to 16383. Code 8192
+is 0 V.
+
+## 2. Pins
+
+The converter macro is gibis_adc. Its pins are listed in the table below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply, shared with the baseband logic |
+| vin_p, vin_n | analog in | Differential input, common mode 0.9 V |
+| vrefp, vrefn | analog in | Reference of the DAC, 1.4 V and 0.4 V |
+| vrefp_s, vrefn_s | analog in | Reference sense pins for the vcmo divider |
+| ibias | analog in | 10 uA bias current into the pin |
+| clk | digital in | 6.6 MHz sampling clock, phi1 while high |
+| rst_n | digital in | Reset, low active |
+| code[13:0] | digital out | Conversion result |
+| valid | digital out | High once the first whole conversion after reset is done |
+
+## 3. Operating conditions
+
+The converter meets the figures of section 5 under the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.71 | 1.80 | 1.89 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| Input common mode | 0.8 | 0.9 | 1.0 | V |
+| Differential input | -1.0 | | +1.0 | V |
+| Reference vrefp - vrefn | | 1.0 | | V |
+| Bias current | | 10 | | uA |
+| Clock frequency | | 6.6 | | MHz |
+| Reference source resistance | | | 50 | Ohm |
+| Input source resistance | | | 1 | kOhm |
+
+The corners of the results are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C,
+resistors and capacitors high), ss_hot (1.71 V, 85 C, resistors and capacitors
+high) and ff_hot (1.89 V, 85 C, resistors and capacitors low).
+
+## 4. Conversion timing
+
+One cycle of the 6.6 MHz clock is 151.5 ns. The clock generator derives two
+non-overlapping phases and their delayed copies from clk (phi1 while clk is
+high). In phi1 the first integrator samples the input on Cs1 with bottom-plate
+sampling, the second integrator samples x1, and the adder samples u, x1 and x2.
+The comparator is strobed at the fall of phi1, and its bit latch closes at the
+rise of phi2. In phi2 both integrators transfer charge and the Cs1 bottom
+plates take vrefp or vrefn through the DAC select at phi2d. The decimator clock
+dclk rises inside phi2d, so the decimator counts the bit that the DAC used.
+
+The intervals of one cycle are given in the following table. The figures come
+from the comparator bench (schematic) and the model bench (block runs with
+gibis_int1 extracted), at the four corners, in the CI run of section 5.
+
+| Interval | Result | Budget |
+|---|---|---|
+| Non-overlap gap between phi1 and phi2 | 2.86 ns (ff_hot) to 4.38 ns (ss_hot) | 2 ns or more |
+| Time left in the gap after a 1 mV decision | 2.61 ns to 3.94 ns | 0 ns or more |
+| dclk rise after phi2d rise | 1.07 ns to 1.68 ns | 0 ns or more |
+| Integration window, phi2d rise to phi2 fall | 69.1 ns (ss_hot) to 71.4 ns (ff_hot) | |
+| OTA1 slew rate, differential | 46.1 V/us (ss_hot) to 54.4 V/us (ff_hot) | |
+| OTA1 closed-loop time constant | 2.20 ns (ss_cold) to 2.80 ns (ss_hot) | |
+
+A conversion takes 256 cycles. While rst_n is low the integrator reset is held
+and valid is low. After rst_n rises, cycle 0 of every conversion shorts each
+integrator's outputs and summing nodes during phi1, which zeroes the
+differential state, and decisions 0 to 255 follow. The decimator loads the
+code on the edge of decision 255, which it does not count, and valid rises
+with the first whole conversion. A code is ready every 38.8 us. The start-up
+after the supply ramp (both OTA output common modes within 20 mV of their
+final value) takes 4.25 us (ff_hot) to 6.52 us (ss_cold), so rst_n must be held
+low for at least 10 us after the supply is up. Every conversion bench holds it
+for 66 cycles (10.0 us).
+
+## 5. Results
+
+The table gives every row of the specification with its limit, result,
+source and run. Unless a row names another run, the figure comes from the CI
+run (`.ci/run`) on a clean clone of commit f73ad54, which ran `signoff run`
+on signoff/gibis.toml and signoff/int1.toml. "Extracted" means that
+gibis_int1 is the netlist that Magic extracted from its drawn layout
+(capacitance only), with every other block on its schematic. The decimator
+rows come from the RTL and from the routed netlist of the stock flow.
+
+| Row | Limit | Result | Source | Run |
+|---|---|---|---|---|
+| supply_shift | 4 LSB or less | 1 LSB at tt and ss_cold, 0 LSB at ss_hot and ff_hot | extracted | supply at each corner |
+| supply_shift_mismatch | 4 LSB or less | 0, 1 and 0 LSB in samples 1 to 3 | extracted | supply at tt, 3 samples |
+| ripple_shift | 4 LSB or less | 1 LSB at tt and ss_cold, 0 LSB at ss_hot and ff_hot | extracted | ripple at each corner |
+| ripple_shift_mismatch | 4 LSB or less | 0, 0 and 1 LSB in samples 1 to 3 | extracted | ripple at tt, 3 samples |
+| ripple_shift_stretch | 1 LSB or less (stretch) | 1 LSB at tt, met | extracted | ripple at each corner |
+| conversion | 16 LSB or less | 0.2 LSB at tt, ss_hot and ff_hot, 0.8 LSB at ss_cold | extracted | ripple at each corner, clean conversion |
+| conversion_typical | 16 LSB or less | 1.0 LSB (codes 14335, 3277 and 8602 at +0.75, -0.6 and +0.05 V) | extracted | transfer at tt |
+| model_agreement | 4 LSB or less | 0 LSB at the three transfer inputs | model and extracted | transfer at tt |
+| analog_power | 360 uW or less | 186 uW | extracted | transfer at tt |
+| ota1_gain | 66 dB or more | 73.9 dB (ff_hot) to 75.1 dB (ss_cold) | extracted | ota1_ac at each corner |
+| ota1_ugb | 20 MHz or more | 75.2 MHz (ss_hot) to 96.1 MHz (ss_cold) | extracted | ota1_ac at each corner |
+| ota1_phase_margin | 60 deg or more | 79.9 deg to 80.6 deg | extracted | ota1_ac at each corner |
+| ota1_cm_phase_margin | 45 deg or more | 82.6 deg to 84.1 deg | extracted | ota1_ac at each corner |
+| ota2_phase_margin | 60 deg or more | 83.8 deg to 84.2 deg | schematic | ota2_ac at each corner |
+| ota2_cm_phase_margin | 45 deg or more | 74.5 deg to 77.2 deg | schematic | ota2_ac at each corner |
+| ota1_offset | sigma 2 mV or less | sigma 1.01 mV | extracted | ota1_offset at tt, 30 samples |
+| startup | 10 us or less | 4.25 us (ff_hot) to 6.52 us (ss_cold) | extracted | startup at each corner |
+| inl | 6 LSB or less | 1.12 LSB (ss_hot) to 1.36 LSB (tt) | model | model at each corner |
+| inl_stretch | 2 LSB or less (stretch) | 1.36 LSB, met | model | model at each corner |
+| noise | 40 uV or less | 24.9 uV (ss_cold) to 31.5 uV (ff_hot), an estimate from .noise and kT/C | model | model at each corner |
+| decimator_failures | 0 | 0 | RTL, Icarus and Verilator | decimator_bench |
+| decimator_unknowns | 0 | 0 | RTL, Icarus | decimator_bench |
+| decimator_conversions | 64 or more | 72 | RTL | decimator_bench |
+| decimator_setup_slack | 0 ns or more | 0.254 ns (slow corner, 2.990 ns at the fast corner) | routed netlist | decimator_flow |
+| decimator_hold_slack | 0 ns or more | 0.282 ns (fast corner, 0.876 ns at the slow corner) | routed netlist | decimator_flow |
+| decimator_violations | 0 | 0 (routing DRC 0, antenna nets 0, unrouted nets 0) | routed layout | decimator_flow |
+| decimator_power | 360 uW or less | 33.9 uW | routed netlist | decimator_flow |
+| Total power (goal) | 360 uW or less | 219.9 uW (186.0 + 33.9) | extracted and routed netlist | transfer and decimator_flow |
+
+The model's inputs at each corner come from block runs with gibis_int1
+extracted, so the model rows depend on the drawn cell too.
+
+## 6. Linearity
+
+The numpy model (model/) evaluates the loop of section 1 with the errors that
+the blocks put into it, each taken from a block simulation that the model
+bench runs at the same corner. These are each OTA's static transfer over its
+output swing from a DC sweep (so the gain at the peak states counts, not only
+at zero swing), OTA1's slew rate and closed-loop time constant from a DAC step,
+the integration window from the clock generator, the capacitances of Cs1, Cf1
+and the summing node from the extracted gibis_int1, the ratios of the second
+integrator and the adder, and the comparator's offset and hysteresis from a
+0.2 mV staircase. With ideal parameters the model gives exactly the bits, B
+and code of the ideal loop.
+
+INL is measured on 16001 inputs evenly spaced over -0.8 V to +0.8 V, each a
+whole conversion from reset decimated to the 14-bit code. It is the largest
+difference between the code and the least-squares straight line through the
+codes, in LSB, so quantization of the one-bit loop is included. The same
+measure over +/-1.0 V (20001 inputs) and the input at which the unrounded
+code leaves the +/-0.8 V line by more than 4 LSB (the overload edge) are given
+as well. The table lists the model figures at each corner.
+
+| Corner | INL over +/-0.8 V (LSB) | INL over +/-1.0 V (LSB) | Overload edge (V) | OTA1 gain at zero / peak swing (dB) |
+|---|---|---|---|---|
+| tt | 1.36 | 1.63 | 1.14 | 74.9 / 73.3 |
+| ss_cold | 1.12 | 1.66 | 1.16 | 75.1 / 74.1 |
+| ss_hot | 1.12 | 1.66 | 1.16 | 73.9 / 69.5 |
+| ff_hot | 1.32 | 1.82 | 1.16 | 73.9 / 71.1 |
+
+Limits are 6 LSB (INL) and 2 LSB (INL stretch goal). The overload edge lies
+beyond full scale at every corner. `make overrange` converted +0.95 V on
+transistors at tt (extracted, on commit a7e592d) to code 15974, 0.4 LSB below
+the line and one code above the model.
+
+The plot shows the model's transfer error against the ideal straight line
+(code less 8192 + 8192 u / Vref) at each corner, with every transistor
+conversion that the project records as a marker in the colour of its corner.
+The sawtooth is the quantization of the 14-bit code.
+
+![Transfer error](transfer_error.png)
+
+Every recorded transistor conversion is compared with the model at the same
+corner in the table below. The model runs at the corner's nominal supply, so
+the supply bench's conversions at 1.71 V and 1.89 V are compared with the
+model at the corner's own supply.
+
+| Bench | Corner | Condition | Input (V) | Transistor code | Error (LSB) | Model code | Model less transistor |
+|---|---|---|---|---|---|---|---|
+| supply | tt | vdd 1.71 V | +0.40 | 11469 | +0.2 | 11469 | +0 |
+| supply | tt | vdd 1.89 V | +0.40 | 11468 | -0.8 | 11469 | +1 |
+| ripple | tt | clean | +0.40 | 11469 | +0.2 | 11469 | +0 |
+| ripple | tt | rippled | +0.40 | 11468 | -0.8 | 11469 | +1 |
+| supply | ss_cold | vdd 1.71 V | +0.40 | 11469 | +0.2 | 11469 | +0 |
+| supply | ss_cold | vdd 1.89 V | +0.40 | 11468 | -0.8 | 11469 | +1 |
+| ripple | ss_cold | clean | +0.40 | 11468 | -0.8 | 11469 | +1 |
+| ripple | ss_cold | rippled | +0.40 | 11469 | +0.2 | 11469 | +0 |
+| supply | ss_hot | vdd 1.71 V | +0.40 | 11469 | +0.2 | 11469 | +0 |
+| supply | ss_hot | vdd 1.89 V | +0.40 | 11469 | +0.2 | 11469 | +0 |
+| ripple | ss_hot | clean | +0.40 | 11469 | +0.2 | 11469 | +0 |
+| ripple | ss_hot | rippled | +0.40 | 11469 | +0.2 | 11469 | +0 |
+| supply | ff_hot | vdd 1.71 V | +0.40 | 11469 | +0.2 | 11468 | -1 |
+| supply | ff_hot | vdd 1.89 V | +0.40 | 11469 | +0.2 | 11468 | -1 |
+| ripple | ff_hot | clean | +0.40 | 11469 | +0.2 | 11468 | -1 |
+| ripple | ff_hot | rippled | +0.40 | 11469 | +0.2 | 11468 | -1 |
+| transfer | tt | back to back | +0.75 | 14335 | -1.0 | 14335 | +0 |
+| transfer | tt | back to back | -0.60 | 3277 | +0.2 | 3277 | +0 |
+| transfer | tt | back to back | +0.05 | 8602 | +0.4 | 8602 | +0 |
+| overrange | tt | make overrange | +0.95 | 15974 | -0.4 | 15973 | -1 |
+
+The model_agreement row compares the three transfer conversions at tt. The
+largest difference over all recorded conversions is one code.
+
+## 7. Noise
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise is an estimate. It adds the kT/C of the sampling
+capacitors of both integrators (both phases, both sides), the thermal and
+flicker noise of both OTAs from .noise of their integration-phase circuits,
+sampled and weighted by the CoI2 decimator, and the kT/C at the comparator's
+input referred through the loop by a seeded repeat of conversions. The
+StrongARM's own noise, the reference noise and switch charge injection are
+not included. The breakdown by source, in uV rms referred to the input, is
+given below.
+
+| Corner | kT/C | OTA1 thermal | OTA1 flicker | OTA2 | Comparator | Total |
+|---|---|---|---|---|---|---|
+| tt | 16.9 | 11.1 | 19.0 | 1.4 | 4.1 | 28.1 |
+| ss_cold | 13.8 | 9.2 | 18.1 | 1.4 | 3.4 | 24.9 |
+| ss_hot | 17.2 | 11.9 | 19.7 | 1.5 | 3.4 | 29.0 |
+| ff_hot | 19.9 | 12.6 | 20.3 | 1.5 | 4.8 | 31.5 |
+
+The limit is 40 uV. The worst corner is ff_hot, where the low capacitors raise
+kT/C.
+
+![Noise budget](noise_budget.png)
+
+## 8. Supply rejection
+
+The code moves by at most one LSB when the supply steps from 1.71 V to 1.89 V
+and under a 50 mV square ripple at 1.1 MHz with 1 ns edges, at every corner
+and in every mismatch sample (table of section 5). One count of B is 0.63 LSB,
+and at +0.4 V the exact value lies 0.45 LSB from a rounding boundary, so a
+single count of B can move the code by one.
+
+The ripple is a sixth of the clock, so its edges land at fixed times in the
+cycle. `make ripple-sweep` moved the ripple edge through the cycle in 12 steps
+at tt, ss_hot and ff_hot (extracted, commit 3bd88de). The largest shift of B
+was one count at every edge and corner, and only the edge at 0 ns (on the
+clock's rising edge) moved the code at tt, so the ripple bench uses that edge.
+
+![Ripple sweep](ripple_sweep.png)
+
+## 9. Power
+
+Power is given at tt. The analog power of each block was measured by `make
+block-power` (benches/block_power.sp, each block fed through its own meter,
++0.4 V input, 128 cycles of a conversion, extracted, commit a7e592d). The
+switches' gate drive is drawn by the clock generator, so their own supply
+pins carry only leakage.
+
+| Block | Power (uW) |
+|---|---|
+| gibis_int1 (OTA1 and CMFB) | 107.3 |
+| gibis_int2 (OTA2 and CMFB) | 17.9 |
+| gibis_bias | 32.2 |
+| gibis_clockgen (with the switch gate drive) | 22.6 |
+| gibis_comparator | 1.4 |
+| gibis_sw1, gibis_sw2, gibis_adder | 1.0 |
+| Reference (vrefp and vrefn) | 3.8 |
+| Analog total | 186.2 |
+
+The decimator's power comes from the stock flow at the switching activity of
+a transistor conversion: the decisions of a conversion at +0.4 V at tt
+(`make bitstream`, extracted, commit a7e592d) are replayed into the routed
+gate-level netlist, and OpenROAD reports the power at the typical Liberty
+(tt_025C_1v80) with the flow's extracted wiring.
+
+| Part | Power (uW) | Source |
+|---|---|---|
+| Analog | 186 | transfer bench at tt, extracted (section 5) |
+| Decimator | 33.9 uW | decimator_flow, routed netlist at tt_025C_1v80 |
+| Total | 219.9 uW (186.0 + 33.9) | limit 360 uW |
+
+## 10. Decimator
+
+The decimator holds a 9-bit and a 15-bit accumulator, the cycle counter that
+drives the integrator reset, and the scaling by 160/255 with rounding and
+limits (49 flip-flops). Its self-checking testbench (verification/) runs
+under Icarus and Verilator and compares every cycle with the model's
+decimator over 72 whole conversions: all ones and all zeros (no wrap at full
+scale), alternating streams, bit streams of the model's loop, streams at the
+edges of the code's limits, random streams from a fixed seed, and resets held
+and released mid-conversion. A reset test in Icarus starts every register
+unknown and checks every output bit for x or z during and after reset.
+
+The stock OpenROAD flow takes the decimator to a routed layout on sky130hd.
+It repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners,
+which lie outside the converter's supply and temperature range on each side.
+Each corner is then timed alone with a 5 % derate (early 0.95, late 1.05). The
+comparator bit is given 4.5 ns of setup before dclk, from the 5.08 ns lead
+measured at tt in the bit stream run. At ff_hot the lead is estimated near
+4.2 ns from the comparator bench, which the fast corner's slack covers but the
+constraint does not.
+
+| Figure | Result | Limit |
+|---|---|---|
+| Mismatches of the self-checking testbench (decimator_failures) | 0 | 0 |
+| Unknown output bits after reset, Icarus (decimator_unknowns) | 0 in 2096 samples | 0 |
+| Whole conversions compared (decimator_conversions) | 72 | 64 or more |
+| Worst setup slack, slow and fast, 5 % derate (decimator_setup_slack) | 0.254 ns (slow corner, 2.990 ns at the fast corner) | 0 ns or more |
+| Worst hold slack, slow and fast, 5 % derate (decimator_hold_slack) | 0.282 ns (fast corner, 0.876 ns at the slow corner) | 0 ns or more |
+| Routing DRC, antenna and unrouted nets (decimator_violations) | 0 (routing DRC 0, antenna nets 0, unrouted nets 0) | 0 |
+| Power at the conversion's activity (decimator_power) | 33.9 uW | 360 uW or less |
+
+## 11. Layout of the first integrator
+
+gibis_int1 (OTA1, its switched-capacitor CMFB, and the Cs1 and Cf1 arrays) is
+drawn by layout/gibis_int1.py with klayout.db. The input pair is
+common-centroid with dummies, the loads and tail are matched, and Cs1
+(5 units a side) and Cf1 (20 units a side) form one common-centroid array of
+100 fF MIM units with a ring of dummies. The cell measures 120.60 um by
+208.16 um. The kit's KLayout deck and Magic find no DRC violation, Netgen
+matches 79 devices and 21 ports, and Magic extracts 896.9 fF of wiring
+(signoff/int1.toml in the CI run). Every bench that holds gibis_int1 simulates
+this extracted netlist.
+
+![Layout of gibis_int1](gibis_int1_layout.png)
+
+## 12. Open items
+
+The two rows of the drawn-block configuration (ota1_gain and ota1_ugb on
+signoff/int1.toml) stay on the pending list. signoff does not judge a row on
+a bench that holds a cell with no layout, and the bench's bias comes from
+gibis_bias, which is not drawn. The extracted gibis_int1 meets both rows at
+every corner (section 5). Random capacitor mismatch, switch charge injection
+and the StrongARM's own noise are not in the model.
