@@ -1,18 +1,8 @@
 # ==============================================================================
 # timing.tcl  Derated slack of the routed decimator at one corner
 # ==============================================================================
-foreach name {ODB LIBERTY SDC SPEF} {
-    if {![info exists ::env(GIBIS_$name)] || ![file readable $::env(GIBIS_$name)]} {
-        puts "gibis error: GIBIS_$name is not a readable file"
-        exit 1
-    }
-}
-
-read_liberty $::env(GIBIS_LIBERTY)
-read_db $::env(GIBIS_ODB)
-read_sdc $::env(GIBIS_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(GIBIS_SPEF)
+set gibis_files {ODB LIBERTY SDC SPEF}
+source [file join [file dirname [info script]] routed.tcl]
 
 # derate
 set_timing_derate -early 0.95
