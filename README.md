@@ -246,19 +246,27 @@ design review record in doc/). They come from the same CI run.
 
 ### 2.8 CI time
 
-The whole of `.ci/run` on a clean clone of commit f73ad54, on this machine
-with 8 cores and nothing else running, HOME an empty folder, took 28 min 29 s
-of wall time, with gibis_int1 extracted in every bench that holds it. The
-ngspice CPU time that the conversion runs print (scripts/cpu_summary.py) summed
-to 9908 s (2.75 h) over 15 runs: supply 4580 s (7 runs), ripple 4443 s
-(7 runs) and transfer 884 s (one run, with the model's block runs); the other
-93 runs (the short benches, the model bench, the decimator bench and flow,
-their mismatch samples and the fault runs) print no CPU time. The shell's
-`times` gave 191 min 38 s of user time and 71 s of system time over every
-process of the run, tools included. A 2-core machine of this speed would need
-at least 96 minutes for that CPU time, inside CI's 120 minutes. The speed of
-the machine matters: an earlier machine of the same kind ran the same benches
-about 3.3 times slower (note on CI time).
+The whole of `.ci/run` ran twice on a clean clone, on this machine with
+8 cores and nothing else running, HOME an empty folder, with gibis_int1
+extracted in every bench that holds it. The runs differ only in
+flow/routed.tcl (commit 96568c0 loads the routed decimator for the timing and
+power runs from one file), and every figure came out the same. The table
+gives their times. The ngspice CPU time is the sum that the 15 conversion runs
+print (scripts/cpu_summary.py); the other 93 runs (short benches, the model
+bench, the decimator bench and flow, mismatch samples and fault runs) print
+none. The shell's `times` counts every process of the run, tools included.
+
+| Commit | Wall time | ngspice CPU (supply, ripple, transfer) | User time (`times`) |
+|---|---|---|---|
+| f73ad54 | 28 min 29 s | 9908 s (4580 s, 4443 s, 884 s) | 191 min 38 s |
+| 96568c0 | 36 min 40 s | 13125 s (6084 s, 5908 s, 1133 s) | 251 min 34 s |
+
+The same conversions took a third more CPU time in the second run, so the
+machine ran slower then, and that run missed the 30-minute aim. At the speed
+of the second run the CPU time alone is 126 minutes on 2 cores, beyond CI's
+120 minutes, and at the speed of the first it is 96 minutes. An earlier
+machine of the same kind ran the same benches about 3.3 times slower (note on
+CI time).
 
 ### 2.9 Other runs
 

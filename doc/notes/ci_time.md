@@ -70,3 +70,8 @@ more planted faults, `.ci/run` on a clean clone of commit f73ad54 took
 28 min 29 s of wall time on the faster machine, with 9908 s of ngspice CPU in
 the conversion runs and 191 min 38 s of user time in all (README, section
 2.8). That CPU time alone is 96 minutes on 2 cores at this speed.
+A second clean-clone run, of commit 96568c0 (which changes only the Tcl that
+loads the routed decimator), took 36 min 40 s, with 13125 s of ngspice CPU
+and 251 min 34 s of user time for the same conversions, a third more than the
+first. The figures were equal, so the machine ran slower. That run missed the
+30-minute aim, and its CPU time would need 126 minutes on 2 cores.
