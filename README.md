@@ -248,7 +248,7 @@ design review record in doc/). They come from the same CI run.
 
 The whole of `.ci/run` ran twice on a clean clone, on this machine with
 8 cores and nothing else running, HOME an empty folder, with gibis_int1
-extracted in every bench that holds it. The runs differ only in
+extracted in every bench that holds it. Apart from the documents, the runs differ only in
 flow/routed.tcl (commit 96568c0 loads the routed decimator for the timing and
 power runs from one file), and every figure came out the same. The table
 gives their times. The ngspice CPU time is the sum that the 15 conversion runs
