@@ -20,12 +20,12 @@ Vm_int2   vdd vdd_int2   0
 Vm_adder  vdd vdd_adder  0
 Vm_comp   vdd vdd_comp   0
 
-xbias  vdd_bias vss ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo gibis_bias
+xbias  vdd_bias vss ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo vss gibis_bias
 xclock vdd_clock vss clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b strobe dclk
-+      gibis_clockgen
++      vss gibis_clockgen
 xsw1   vdd_sw1 vss phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d intrst bit bit_b
 +      vin_p vin_n vrefp vrefn vcmi sum1_p sum1_n x1_p x1_n
-+      cs1_top_p cs1_in_p cs1_z_p cs1_top_n cs1_in_n cs1_z_n gibis_sw1
++      cs1_top_p cs1_in_p cs1_z_p cs1_top_n cs1_in_n cs1_z_n vss gibis_sw1
 xint1  vdd_int1 vss vbn vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum1_p sum1_n x1_p x1_n
 +      cs1_top_p cs1_in_p cs1_z_p cs1_top_n cs1_in_n cs1_z_n gibis_int1
 xsw2   vdd_sw2 vss phi1 phi1_b phi1d phi1d_b phi2 phi2_b intrst x1_p x1_n vcmi vcmo
@@ -34,7 +34,7 @@ xint2  vdd_int2 vss vbn2 vcn vcp vbp vcmo phi1 phi1_b phi2 phi2_b sum2_p sum2_n 
 +      cs2_top_p cs2_bot_p cs2_top_n cs2_bot_n
 +      sum2_p x2_p sum2_n x2_n gibis_int2
 xadder vdd_adder vss phi1 phi1_b phi2 phi2_b vin_p vin_n x1_p x1_n x2_p x2_n vcmo
-+      cmp_p cmp_n gibis_adder
++      cmp_p cmp_n vss gibis_adder
 xcomp  vdd_comp vss cmp_p cmp_n strobe phi2 phi2_b bit bit_b gibis_comparator
 .ends metered_modulator
 

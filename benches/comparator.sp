@@ -35,7 +35,7 @@ Rdcn   src_n    cmp_n    1g
 * ------------------------------------------------------------------------------
 * Cells under test
 * ------------------------------------------------------------------------------
-Xclk   vdd 0 clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b strobe dclk gibis_clockgen
+Xclk   vdd 0 clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b strobe dclk 0 gibis_clockgen
 Xcmp   vdd 0 cmp_p cmp_n strobe phi2 phi2_b bit bit_b gibis_comparator
 
 * switch gates and wiring of the level above

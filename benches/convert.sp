@@ -5,8 +5,9 @@ Gibis conversion of one DC input
 .include $ROOT/circuits/gibis_modulator.spice
 .include $ROOT/circuits/gibis_adc.spice
 .include $ROOT/benches/sources.spice
+.include $ROOT/benches/modes.spice
 
-xadc vdd 0 ibias vrefp vrefn vrefp_s vrefn_s vin_p vin_n clk rst_n gibis_adc
+xadc vdd 0 ibias vrefp vrefn vrefp_s vrefn_s vin_p vin_n clk rst_n osr1 osr0 chop pd gibis_adc
 
 * ------------------------------------------------------------------------------
 * Stimulus

@@ -5,7 +5,7 @@ Gibis start-up of both OTA output common modes from a supply ramp
 .include $ROOT/circuits/gibis_modulator.spice
 .include $ROOT/benches/sources.spice
 
-xdut vdd 0 ibias vrefp vrefn vrefp_s vrefn_s vin_p vin_n clk intrst bit dclk
+xdut vdd 0 ibias vrefp vrefn vrefp_s vrefn_s vin_p vin_n clk intrst bit dclk 0 0
 +    gibis_modulator
 
 * ------------------------------------------------------------------------------

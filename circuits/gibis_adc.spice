@@ -2,12 +2,13 @@
 * gibis_adc.spice  Converter: transistor loop with the decimator
 * ==============================================================================
 .subckt gibis_adc vdd vss ibias vrefp vrefn vrefp_s vrefn_s vin_p vin_n clk rst_n
++ osr1 osr0 chop pd
 
 * ------------------------------------------------------------------------------
 * Transistor loop
 * ------------------------------------------------------------------------------
 xloop vdd vss ibias vrefp vrefn vrefp_s vrefn_s vin_p vin_n clk intrst bit dclk
-+     gibis_modulator
++     vss pd gibis_modulator
 
 * ------------------------------------------------------------------------------
 * Decimator in cosimulation

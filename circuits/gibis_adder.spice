@@ -2,7 +2,7 @@
 * gibis_adder.spice  Capacitive feedforward adder before the comparator
 * ==============================================================================
 .subckt gibis_adder vdd vss phi1 phi1_b phi2 phi2_b vin_p vin_n x1_p x1_n x2_p x2_n
-+ vcmo cmp_p cmp_n
++ vcmo cmp_p cmp_n swap
 
 * ------------------------------------------------------------------------------
 * Weights 1 : 10 : 20 for g, c1, c2

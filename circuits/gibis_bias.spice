@@ -1,7 +1,7 @@
 * ==============================================================================
 * gibis_bias.spice  Bias voltages from device replicas, vcmo divider
 * ==============================================================================
-.subckt gibis_bias vdd vss ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo
+.subckt gibis_bias vdd vss ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo pd
 
 * ------------------------------------------------------------------------------
 * NMOS reference

@@ -2,7 +2,7 @@
 * gibis_clockgen.spice  Non-overlapping two-phase clock generator
 * ==============================================================================
 .subckt gibis_clockgen vdd vss clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b
-+ strobe dclk
++ strobe dclk pd
 
 * ------------------------------------------------------------------------------
 * Clock input

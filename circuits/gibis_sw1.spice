@@ -3,7 +3,7 @@
 * ==============================================================================
 .subckt gibis_sw1 vdd vss phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d intrst bit bit_b
 + vin_p vin_n vrefp vrefn vcmi sum_p sum_n out_p out_n
-+ cs_top_p cs_in_p cs_z_p cs_top_n cs_in_n cs_z_n
++ cs_top_p cs_in_p cs_z_p cs_top_n cs_in_n cs_z_n swap
 
 * ------------------------------------------------------------------------------
 * DAC select and reset gating

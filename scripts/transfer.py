@@ -71,8 +71,9 @@ def deck(header, netlist, folder):
 .include {folder / 'gibis_modulator.spice'}
 .include {folder / 'gibis_adc.spice'}
 .include {ROOT / 'benches' / 'sources.spice'}
+.include {ROOT / 'benches' / 'modes.spice'}
 
-xadc vdd 0 ibias vrefp vrefn vrefp_s vrefn_s vin_p vin_n clk rst_n gibis_adc
+xadc vdd 0 ibias vrefp vrefn vrefp_s vrefn_s vin_p vin_n clk rst_n osr1 osr0 chop pd gibis_adc
 
 Vdd    vdd     0 PWL(0 0 1u {{vdd}})
 Vrst   rst_n   0 PWL(0 0 {release:.6g} 0 {release + 1e-9:.6g} 1.8)
