@@ -1,7 +1,8 @@
 # ==============================================================================
 # Makefile  Decimator library, tests and transistor conversions
 # ==============================================================================
-RTL     := rtl/gibis_sequencer.sv rtl/gibis_decimator.sv rtl/gibis_cosim.sv
+RTL     := rtl/gibis_sequencer.sv rtl/gibis_scaler.sv rtl/gibis_decimator.sv \
+           rtl/gibis_cosim.sv
 BUILD   := build
 COSIM   := $(BUILD)/gibis_decimator.so
 WORK    := $(BUILD)/cosim
@@ -27,14 +28,34 @@ $(COSIM): $(RTL)
 test: $(COSIM)
 	$(PYTHON) -m pytest -q tests
 
-# one conversion of gibis_adc on transistors; the code is printed last
+# one conversion of gibis_adc on transistors in the mode of OSR (0 to 3 for
+# M = 128 to 1024) and CHOP, with the cycle reached shown every 20 seconds;
+# the code is printed last
+OSR     ?= 1
+CHOP    ?= 0
+
 convert: $(COSIM)
-	signoff sim benches/convert.toml convert --corner $(CORNER) --at vin=$(VIN)
-	$(PYTHON) scripts/conversions.py "$$(ls -td build/signoff/convert.sim.convert/spec/convert/$(CORNER)_vin_*/ | head -n 1)conversions.txt"
+	$(PYTHON) scripts/convert.py --corner $(CORNER) --vin $(VIN) --osr $(OSR) --chop $(CHOP) \
+	    --out $(BUILD)/signoff/convert
 
 # the input beyond the overload edge of a one-bit second-order loop
 overrange: $(COSIM)
-	$(MAKE) convert VIN=0.95 CORNER=tt
+	$(MAKE) convert VIN=0.95 CORNER=tt OSR=1 CHOP=0
+
+# the three mismatch samples of the supply bench converting 0 V at tt, in the
+# normal and in the offset-cancelling mode; the table is written to
+# build/chop_mismatch/spec/table.md
+.PHONY: chop-mismatch wakeup
+chop-mismatch: $(COSIM)
+	signoff sim benches/chop_mismatch.toml zero --corner tt -j 6 --out $(BUILD)/chop_mismatch \
+	    || echo "chop-mismatch: a row missed, see the table"
+	cat $(BUILD)/chop_mismatch/spec/table.md
+
+# a conversion at ss_cold after 50 us of pd against the conversion after it
+wakeup: $(COSIM)
+	signoff sim benches/wakeup.toml wakeup --corner ss_cold --out $(BUILD)/wakeup \
+	    || echo "wakeup: a row missed, see the table"
+	cat $(BUILD)/wakeup/spec/table.md
 
 # one transistor conversion pair at +0.4 V at tt with the comparator bit
 # saved at every dclk edge; the decisions are written to the flow bench's case
@@ -54,7 +75,7 @@ bitstream: all
 # then the plots; DATASHEET_SOURCE names the runs in the tables
 .PHONY: datasheet-data plots
 DATASHEET_SPEC      ?= $(BUILD)/signoff/gibis/spec
-DATASHEET_OVERRANGE ?= $(BUILD)/signoff/convert.sim.convert/spec/convert/tt_vin_0.95
+DATASHEET_OVERRANGE ?= $(firstword $(wildcard $(BUILD)/signoff/convert/spec/convert/tt_vin_0.95*))
 DATASHEET_SOURCE    ?= commit $(shell git describe --always --dirty 2>/dev/null)
 
 datasheet-data:
@@ -160,6 +181,33 @@ xtrtol-compare: all
 	    "$(XTRTOL_SOURCE)" > $(XTRTOL)/table.tmp
 	mv $(XTRTOL)/table.tmp $(XTRTOL)/table.md
 	cat $(XTRTOL)/table.md
+
+# the supply, ripple and transfer conversions at tt and ss_cold with the
+# conversion decks' maximum step of signoff/gibis.toml against the same runs
+# with STEP_OTHER; both sides run at once and the table is written to
+# build/step/table.md
+.PHONY: step-compare
+STEP         := $(BUILD)/step
+STEP_SETTING ?= set conversion_step=10n
+STEP_OTHER   ?= set conversion_step=2n
+STEP_SOURCE  ?= commit $(shell git describe --always --dirty 2>/dev/null)
+
+step-compare: all
+	rm -rf $(STEP)
+	mkdir -p $(STEP)
+	$(PYTHON) scripts/xtrtol_compare.py config signoff/gibis.toml "$(STEP_SETTING)" "$(STEP_OTHER)" \
+	    > $(STEP)/without.toml
+	for bench in $(XTRTOL_BENCHES); do \
+	  signoff sim $(STEP)/without.toml $$bench --corner $(XTRTOL_CORNERS) --samples 0 \
+	      -j $(XTRTOL_JOBS) --out $(STEP)/without/$$bench > $(STEP)/without_$$bench.txt 2>&1 & \
+	  signoff sim signoff/gibis.toml $$bench --corner $(XTRTOL_CORNERS) --samples 0 \
+	      -j $(XTRTOL_JOBS) --out $(STEP)/with/$$bench > $(STEP)/with_$$bench.txt 2>&1 & \
+	done; \
+	wait
+	$(PYTHON) scripts/xtrtol_compare.py table $(STEP)/without $(STEP)/with \
+	    "$(STEP_SOURCE)" "$(STEP_SETTING)" > $(STEP)/table.tmp
+	mv $(STEP)/table.tmp $(STEP)/table.md
+	cat $(STEP)/table.md
 
 clean:
 	rm -rf $(WORK) $(COSIM)

@@ -88,6 +88,7 @@ let dclk_ns      = 1e9
 let dclk_room_ns = 1e9
 let decide_ns    = -1e9
 let slack_ns     = 1e9
+let lead_ns      = 1e9
 let wrong_bits   = 0
 let tie_errors   = 0
 
@@ -186,6 +187,19 @@ while k lt 18
     if slack lt slack_ns
       let slack_ns = slack
     end
+
+    * lead of the settled bit (10 % or 90 % of the supply) before dclk rises
+    let tb = -1
+    if (k % 2) eq 0
+      meas tran tb when v(bit)=$&vhigh rise=1 td=$&mid1 > /dev/null
+    else
+      meas tran tb when v(bit)=$&vlow  fall=1 td=$&mid1 > /dev/null
+    end
+    let decide_fail = decide_fail + (tb lt 0) + (tb gt rk)
+    let lead = (rk - tb)*1e9
+    if lead lt lead_ns
+      let lead_ns = lead
+    end
   end
 
   let k = k + 1
@@ -228,7 +242,8 @@ else
   echo "error: $&clock_fail clock measurements failed"
 end
 if decide_fail eq 0
-  print decide_ns slack_ns
+  let decision_lead_ns = lead_ns
+  print decide_ns slack_ns decision_lead_ns
 else
   echo "error: $&decide_fail decision time measurements failed"
 end

@@ -1,7 +1,7 @@
-* op  OTA headroom at peak swings and second OTA input common mode
+* op  OTA and bias headroom at peak swings and second OTA input common mode
 
 * ==============================================================================
-* op.sp  OTA headroom at peak swings and OTA2 input CM
+* op.sp  OTA and bias headroom, OTA2 input CM
 * ==============================================================================
 .param vicm = 0.9
 .param swing1 = 0.46
@@ -177,9 +177,37 @@ foreach copy xhigh xlow
     end
   end
 end
+* smallest Vds - Vdsat over the bias devices, which the row above also covers
+* XMIP and XMIN invert pd and rest in triode by design, so they are left out
+let bias_margin = 10
+set worst_bias = none
+foreach copy xhigh xlow
+  foreach dev xmn0 xmnc xmnb xmda xmfb xmts xmnn xmnr xmsn xmsn2 xmsc xmsi
+    let here = abs(@m.{$copy}.xbias.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$copy}.xbias.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+    if here < bias_margin
+      let bias_margin = here
+      set worst_bias = "{$copy}.xbias.{$dev}"
+    end
+  end
+  foreach dev xmpc xmpb1 xmpb2 xmpa1 xmpa2 xmpn1 xmpr1 xmpr2 xmsp xmsq
+    let here = abs(@m.{$copy}.xbias.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$copy}.xbias.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+    if here < bias_margin
+      let bias_margin = here
+      set worst_bias = "{$copy}.xbias.{$dev}"
+    end
+  end
+end
+if bias_margin < margin
+  let margin = bias_margin
+  set worst = "$worst_bias"
+end
+
 let margin_mv = 1000*margin
+let bias_margin_mv = 1000*bias_margin
 echo "margin_mv = $&margin_mv"
+echo "bias_margin_mv = $&bias_margin_mv"
 echo "worst device $worst"
+echo "worst bias device $worst_bias"
 
 * OTA2 input common mode once the charge balance has settled
 * stop just before phi2 falls in the 40th cycle

@@ -24,35 +24,38 @@ Rinn   inn_src vin_n 1k
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-.save v(xdut.x1_p) v(xdut.x1_n) v(xdut.x2_p) v(xdut.x2_n)
+.save v(xdut.x1_p) v(xdut.x1_n) v(xdut.x2_p) v(xdut.x2_n) v(xdut.vcmo)
 
 .control
 tran 10n 20u 0 2n
-let cm1 = (v(xdut.x1_p) + v(xdut.x1_n))/2
-let cm2 = (v(xdut.x2_p) + v(xdut.x2_n))/2
+let err1 = (v(xdut.x1_p) + v(xdut.x1_n))/2 - v(xdut.vcmo)
+let err2 = (v(xdut.x2_p) + v(xdut.x2_n))/2 - v(xdut.vcmo)
 
-* the common modes kick at every phase edge, so each is sampled once a cycle,
-* 2 ns before phi1 rises, and compared with its last sample
+* The common modes kick at every phase edge, so each is sampled once a cycle,
+* 2 ns before phi1 rises. Both must stay within 5 mV of vcmo from the sample
+* that sets the figure to the end of the run.
+let window = 5m
 let cycles = 131
-let tlast = 10n + cycles*151.5n - 2n
-meas tran last1 find cm1 at=$&tlast
-meas tran last2 find cm2 at=$&tlast
-let settled = 0
+let settled = -1
 let k = cycles
 while k > 0
   let t = 10n + k*151.5n - 2n
-  meas tran s1 find cm1 at=$&t
-  meas tran s2 find cm2 at=$&t
-  if abs(s1 - last1) > 0.02
+  meas tran s1 find err1 at=$&t
+  meas tran s2 find err2 at=$&t
+  if abs(s1) > window
     break
   end
-  if abs(s2 - last2) > 0.02
+  if abs(s2) > window
     break
   end
   let settled = t
   let k = k - 1
 end
-let settle_us = settled*1e6
-echo "settle_us = $&settle_us"
+if settled gt 0
+  let settle_us = settled*1e6
+  echo "settle_us = $&settle_us"
+else
+  echo "error: a common mode ends more than 5 mV from vcmo"
+end
 .endc
 .end

@@ -51,9 +51,10 @@ XMTS   src_t   vbn     vss     vss  sky130_fd_pr__nfet_01v8    w=37.8  l=2    ad
 * NMOS cascode gate
 * ------------------------------------------------------------------------------
 * A narrow long diode on the tail replica puts the input pair drain one pair
-* Vds above the tail node, so both follow the NMOS devices.
-XMPN1  src_cn  vbp     vdd     vdd  sky130_fd_pr__pfet_01v8    w=8     l=1    ad=2.32   as=2.32   pd=16.58   ps=16.58  $ load density
-XMPN2  vcn     vcp     src_cn  vdd  sky130_fd_pr__pfet_01v8    w=6     l=0.5  ad=1.74   as=1.74   pd=12.58   ps=12.58  $ cascode density
+* Vds above the tail node, so both follow the NMOS devices. vcn sits only 0.39 V
+* under vdd at ss_hot, which leaves no room for a cascoded source, so the leg is
+* fed by one load replica that keeps its margin at every corner.
+XMPN1  vcn     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8    w=8     l=1    ad=2.32   as=2.32   pd=16.58   ps=16.58  $ load density, about 3 uA
 XMNN   vcn     vcn     src_t   vss  sky130_fd_pr__nfet_01v8    w=1     l=5    ad=0.29   as=0.29   pd=2.58    ps=2.58   $ strong inversion, sets the pair Vds
 
 * ------------------------------------------------------------------------------
@@ -74,6 +75,21 @@ XRD3   vcmo    div_2   vss  sky130_fd_pr__res_high_po w=0.35 l=100
 XRD4   div_2   div_3   vss  sky130_fd_pr__res_high_po w=0.35 l=100  
 XRD5   div_3   vrefn_s vss  sky130_fd_pr__res_high_po w=0.35 l=100  
 XCMO   vcmo    vss     sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ decoupling for the switched loads
+
+* ------------------------------------------------------------------------------
+* power-down
+* ------------------------------------------------------------------------------
+* Every gate line goes to the rail that turns its devices off, which stops each
+* OTA tail and every bias leg. The filter on vbn is left in place, so vbn still
+* recovers through XRF when pd falls.
+XMIP   pd_b    pd      vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMIN   pd_b    pd      vss     vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42    ps=1.42
+XMSN   vbn     pd      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58   $ long channel keeps leakage off vbn
+XMSN2  vbn2    pd      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMSC   vcn     pd      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMSI   vcmi    pd      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMSP   vbp     pd_b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMSQ   vcp     pd_b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ------------------------------------------------------------------------------
 * estimated wire loads

@@ -6,7 +6,7 @@
 + cs_top_p cs_in_p cs_z_p cs_top_n cs_in_n cs_z_n swap
 
 * ------------------------------------------------------------------------------
-* DAC select and reset gating
+* DAC select, input and reset gating
 * ------------------------------------------------------------------------------
 * selp = phi2d & bit
 XMa1  selp_b phi2d  vdd      vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ drives 2 P gates
@@ -23,6 +23,26 @@ XMb3  seln_b phi2d  seln_m   vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 a
 XMb4  seln_m bit_b  vss      vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XMb5  seln   seln_b vdd      vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XMb6  seln   seln_b vss      vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+* swap_b, local complement of the mode pin
+XMe1  swap_b     swap       vdd        vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe2  swap_b     swap       vss        vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* straight = phi1d & swap_b, sized as selp for the same switch load
+XMf1  straight_b phi1d      vdd        vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMf2  straight_b swap_b     vdd        vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMf3  straight_b phi1d      straight_m vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMf4  straight_m swap_b     vss        vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMf5  straight   straight_b vdd        vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMf6  straight   straight_b vss        vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+
+* cross = phi1d & swap, a twin of straight
+XMg1  cross_b    phi1d      vdd        vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMg2  cross_b    swap       vdd        vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMg3  cross_b    phi1d      cross_m    vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMg4  cross_m    swap       vss        vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMg5  cross      cross_b    vdd        vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+XMg6  cross      cross_b    vss        vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * rst = intrst & phi1
 XMc1  rst_b  phi1   vdd      vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
@@ -48,10 +68,19 @@ XMt8  cs_top_n phi2_b sum_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 a
 * ------------------------------------------------------------------------------
 * Bottom plates: input and zero unit
 * ------------------------------------------------------------------------------
-XMi1  cs_in_p  phi1d   vin_p  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58 $ four units, 0.4 to 1.4 V
-XMi2  cs_in_p  phi1d_b vin_p  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMi3  cs_in_n  phi1d   vin_n  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMi4  cs_in_n  phi1d_b vin_n  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The gated phases add a NAND and an inverter to phi1d. The bottom plates are
+* still released after the top plates and before the DAC select closes.
+XMi1  cs_in_p  straight   vin_p  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58 $ four units, 0.4 to 1.4 V
+XMi2  cs_in_p  straight_b vin_p  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMi3  cs_in_n  straight   vin_n  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMi4  cs_in_n  straight_b vin_n  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cross pair equal to the straight one, so each input and each plate sees one
+* switch of either kind
+XMi5  cs_in_p  cross      vin_n  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMi6  cs_in_p  cross_b    vin_n  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMi7  cs_in_n  cross      vin_p  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMi8  cs_in_n  cross_b    vin_p  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * the zero unit samples nothing: its two bottom plates are joined
 XMz1  cs_z_p   phi1d   cs_z_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -89,16 +118,20 @@ XMr4  out_p    rst_b   out_n  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-Cw1  cs_top_p vss 5f
-Cw2  cs_top_n vss 5f
-Cw3  cs_in_p  vss 8f
-Cw4  cs_in_n  vss 8f
-Cw5  cs_z_p   vss 4f
-Cw6  cs_z_n   vss 4f
-Cw7  selp     vss 3f
-Cw8  seln     vss 3f
-Cw9  selp_b   vss 3f
-Cw10 seln_b   vss 3f
-Cw11 rst      vss 3f
-Cw12 rst_b    vss 3f
+Cw1  cs_top_p   vss 5f
+Cw2  cs_top_n   vss 5f
+Cw3  cs_in_p    vss 8f
+Cw4  cs_in_n    vss 8f
+Cw5  cs_z_p     vss 4f
+Cw6  cs_z_n     vss 4f
+Cw7  selp       vss 3f
+Cw8  seln       vss 3f
+Cw9  selp_b     vss 3f
+Cw10 seln_b     vss 3f
+Cw11 rst        vss 3f
+Cw12 rst_b      vss 3f
+Cw13 straight   vss 3f
+Cw14 straight_b vss 3f
+Cw15 cross      vss 3f
+Cw16 cross_b    vss 3f
 .ends gibis_sw1

@@ -19,16 +19,22 @@ module gibis_replay;
     logic        decision = 1'b0;
     logic        intrst;
     logic        valid;
-    logic [13:0] code;
-    logic [14:0] count;
+    logic        swap;
+    logic [15:0] code;
+    logic [19:0] count;
     logic [1:0]  stimulus [EDGES];
 
+    // default mode: M = 256, no offset cancelling, powered
     gibis_decimator dut (
         .dclk     (dclk),
         .rst_n    (rst_n),
+        .pd       (1'b0),
+        .osr      (2'b01),
+        .chop     (1'b0),
         .decision (decision),
         .intrst   (intrst),
         .valid    (valid),
+        .swap     (swap),
         .code     (code),
         .count    (count)
     );
@@ -48,8 +54,10 @@ module gibis_replay;
             #(HALF_PERIOD) dclk = 1'b0;
 
             if (edge_index >= START && (edge_index - START) % CYCLES == CYCLES - 1) begin
-                if ($isunknown({intrst, valid, code, count}))
-                    $display("replay unknown %b %b %b %b", intrst, valid, code, count);
+                // Icarus 13 reports a concatenation wider than 32 bits as
+                // unknown in $isunknown, so the bits are reduced first.
+                if ((^{intrst, valid, swap, code, count}) === 1'bx)
+                    $display("replay unknown %b %b %b %b %b", intrst, valid, swap, code, count);
                 else
                     $display("replay conversion valid %0d count %0d code %0d", valid, count, code);
             end

@@ -12,6 +12,12 @@ line through the codes. inl_lsb_1v0 is the same over -1.0 to +1.0 V with
 20001 inputs, and overload_v is the smallest |u| at which the unrounded code
 leaves the line of the +/-0.8 V sweep by more than 4 LSB (sweep to 1.2 V).
 
+The same INL and noise are printed for every oversampling ratio M and for
+the offset-cancelling pair at M = 256, with fewer inputs where a conversion
+is longer, and the code offset that an OTA1 input offset of 1, 2 and 3 mV
+leaves in the normal and the offset-cancelling mode (the mean change of the
+unrounded code over 161 inputs across -0.8 to +0.8 V, in LSB of M = 256).
+
 Noise is an estimate from .noise and kT/C: ngspice has no periodic noise
 analysis and its devices are silent in transient."""
 
@@ -34,6 +40,13 @@ TABLE_STRIDE   = 10
 COMPARATOR_INPUTS = 64
 COMPARATOR_DRAWS  = 16
 
+# every other mode: (name, M, pair); its INL sweep holds as many cycles as
+# the default one, with no more inputs than it
+MODES          = (("m128", 128, False), ("m512", 512, False), ("m1024", 1024, False),
+                  ("pair", 256, True))
+OFFSETS_MV     = (1, 2, 3)
+OFFSET_INPUTS  = 161
+
 
 # ------------------------------------------------------------------------------
 # Transfer
@@ -47,6 +60,21 @@ def transfer(params):
     edge = measures.overload_edge(wide.inputs, wide.exact, line, OVERLOAD_LIMIT)
     return {"inl": inl, "line": line, "inl_full": inl_full, "edge": edge,
             "full": full, "peak_x1": inner.peak_x1, "peak_x2": inner.peak_x2}
+
+
+def mode_inl(params, cycles, pair):
+    points = min(INL_POINTS, (INL_POINTS - 1) * loop.CYCLES // (cycles * (2 if pair else 1)) + 1)
+    result = loop.sweep(np.linspace(-INL_SPAN, INL_SPAN, points), params, cycles=cycles, pair=pair)
+    inl, _ = measures.inl(result.inputs, result.codes)
+    return inl, result.peak_x1, result.peak_x2
+
+
+def code_offset(params, volts, pair):
+    """Mean change of the unrounded code at M = 256 from an OTA1 input offset."""
+    inputs = np.linspace(-INL_SPAN, INL_SPAN, OFFSET_INPUTS)
+    clean = loop.sweep(inputs, params, pair=pair).exact
+    moved = loop.sweep(inputs, loop.with_offset(params, volts), pair=pair).exact
+    return float(np.mean(moved - clean))
 
 
 def write_table(path, full, line):
@@ -64,27 +92,30 @@ def write_table(path, full, line):
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
-def noise_budget(params, inputs):
+def noise_budget(params, inputs, cycles=loop.CYCLES, pair=False):
     nyquist = 0.5 / inputs.period
-    first = noise.weights_first(params)
-    second = noise.weights_second(params)
+    first = noise.weights_first(params, cycles, pair)
+    second = noise.weights_second(params, cycles, pair)
     share1 = (params.cin1 + params.cz1 + params.ct1) / params.cf1
     share2 = (params.cs2 + params.ct2) / params.cf2
 
-    ktc = np.hypot(noise.ktc_first(params, inputs.temp), noise.ktc_second(params, inputs.temp))
-    thermal1 = noise.sampled_first(inputs.thermal1, params)
+    ktc = np.hypot(noise.ktc_first(params, inputs.temp, cycles, pair),
+                   noise.ktc_second(params, inputs.temp, cycles, pair))
+    thermal1 = noise.sampled_first(inputs.thermal1, params, cycles, pair)
     flicker1 = noise.coloured(inputs.frequency, inputs.flicker1 * share1, first,
                               inputs.period, blocks.FLICKER_LOW, nyquist)
-    ota2 = np.hypot(noise.sampled_second(inputs.thermal2, params),
+    ota2 = np.hypot(noise.sampled_second(inputs.thermal2, params, cycles, pair),
                     noise.coloured(inputs.frequency, inputs.flicker2 * share2, second,
                                    inputs.period, blocks.FLICKER_LOW, nyquist))
 
-    # kT/C of the adder reset and sampling, both sides, at the quantizer
+    # kT/C of the adder reset and sampling, both sides, and the StrongARM's
+    # own input noise, at the quantizer
     boltzmann = noise.BOLTZMANN * (inputs.temp + noise.KELVIN)
-    sigma_node = np.sqrt(4 * boltzmann / inputs.comparator_node)
+    sigma_node = np.hypot(np.sqrt(4 * boltzmann / inputs.comparator_node), inputs.strongarm)
     sigma_y = sigma_node * loop.ideal.GAIN * inputs.comparator_node / params.adder_g
     spread = np.linspace(-INL_SPAN, INL_SPAN, COMPARATOR_INPUTS)
-    comparator = noise.comparator(params, sigma_y, spread, COMPARATOR_DRAWS, blocks.SEED)
+    comparator = noise.comparator(params, sigma_y, spread, COMPARATOR_DRAWS, blocks.SEED,
+                                  cycles, pair)
     parts = {"ktc": ktc, "ota1_thermal": thermal1, "ota1_flicker": flicker1,
              "ota2": ota2, "comparator": comparator}
     parts["total"] = float(np.sqrt(sum(value ** 2 for value in parts.values())))
@@ -92,11 +123,29 @@ def noise_budget(params, inputs):
     return parts
 
 
+def modes(params, inputs):
+    """INL, peak states and noise of every other mode, and the code offsets."""
+    figures = {}
+    for name, cycles, pair in MODES:
+        inl, peak1, peak2 = mode_inl(params, cycles, pair)
+        figures[f"inl_lsb_{name}"] = inl
+        figures[f"peak_x1_v_{name}"] = peak1
+        figures[f"peak_x2_v_{name}"] = peak2
+        budget = noise_budget(params, inputs, cycles, pair)
+        for part in ("ota1_flicker", "total"):
+            figures[f"noise_{part}_uv_{name}".replace("_total", "")] = budget[part] * 1e6
+    for millivolts in OFFSETS_MV:
+        for pair, label in ((False, "normal"), (True, "pair")):
+            figures[f"offset_lsb_{label}_{millivolts}mv"] = code_offset(params, 1e-3 * millivolts, pair)
+    return figures
+
+
 def main():
     try:
         params, inputs, figures = blocks.from_environment()
         result = transfer(params)
         budget = noise_budget(params, inputs)
+        other = modes(params, inputs)
     except (blocks.BlockError, measures.MeasureError, ValueError) as error:
         sys.exit(f"model: {error}")
 
@@ -121,6 +170,12 @@ def main():
         print(f"noise_{name}_uv = {budget[name] * 1e6:.4g}")
     print(f"comparator_node_noise_uv = {budget['comparator_node_uv']:.4g}")
     print(f"noise_uv = {budget['total'] * 1e6:.4g}")
+    print("every other oversampling ratio and the offset-cancelling pair at M = 256,"
+          " INL in LSB of its own code")
+    for name, value in other.items():
+        print(f"{name} = {value:.4g}")
+    print(f"noise_ratio_m512 = {other['noise_uv_m512'] / (budget['total'] * 1e6):.4g}")
+    print(f"offset_lsb_pair_worst = {max(abs(other[f'offset_lsb_pair_{mv}mv']) for mv in OFFSETS_MV):.4g}")
 
 
 if __name__ == "__main__":

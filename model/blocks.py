@@ -43,6 +43,7 @@ class NoiseInputs:
     comparator_node: float
     period: float
     temp: float
+    strongarm: float = 0.0
 
 
 # ------------------------------------------------------------------------------
@@ -245,6 +246,21 @@ def comparator(header, cells, folder, vdd):
             "period": next_fall1 - fall1}
 
 
+def strongarm(header, cells, folder):
+    """The StrongARM's own input noise per decision, from its input-referred
+    density in the integration phase at 100 MHz (white there) over the
+    integration time: a current integrated on the latch nodes for T has a
+    noise bandwidth of 1 / (2 T), so sigma = sqrt(density^2 / (2 T)). The
+    integration ends when the output common mode has fallen 0.4 V, about one
+    PMOS threshold, where the cross-coupled PMOS pair takes over."""
+    integration = echoed(_run(_deck("strongarm_time.sp", header, cells, folder)), "integration_s")
+    density = echoed(_run(_deck("strongarm_noise.sp", header, cells, folder)), "input_density")
+    if not (0 < integration < 10e-9) or not density > 0:
+        raise BlockError(f"StrongARM: integration {integration:.3g} s, density {density:.3g} V/rtHz")
+    return {"integration": integration, "density": density,
+            "sigma": float(np.sqrt(density ** 2 / (2 * integration)))}
+
+
 # ------------------------------------------------------------------------------
 # Whole characterisation
 # ------------------------------------------------------------------------------
@@ -265,6 +281,7 @@ def characterise(header, cells, folder, vdd, temp):
     slewing = steps(header, cells, folder)
     noise_runs = spectra(header, cells, folder)
     timing = comparator(header, cells, folder, vdd)
+    latch = strongarm(header, cells, folder)
     unit = lambda width, length: blocks["units"][(width, length)]  # noqa: E731
 
     # both halves averaged
@@ -318,7 +335,7 @@ def characterise(header, cells, folder, vdd, temp):
         raise BlockError("the two noise sweeps differ in frequency")
     inputs = NoiseInputs(thermal1=thermal1, thermal2=thermal2, frequency=frequency,
                          flicker1=flicker1, flicker2=flicker2, comparator_node=node,
-                         period=timing["period"], temp=temp)
+                         period=timing["period"], temp=temp, strongarm=latch["sigma"])
     figures = {
         "ota1_supply_ua": blocks["ota1_ua"], "ota2_supply_ua": blocks["ota2_ua"],
         "ota1_tau_ns": 1e9 * noise_runs["tau1"], "ota2_tau_ns": 1e9 * noise_runs["tau2"],
@@ -327,6 +344,9 @@ def characterise(header, cells, folder, vdd, temp):
         "integration_window_ns": 1e9 * timing["window1"],
         "comparator_offset_mv": 1e3 * timing["offset"],
         "comparator_hysteresis_mv": 1e3 * timing["hysteresis"],
+        "strongarm_integration_ns": 1e9 * latch["integration"],
+        "strongarm_density_nv": 1e9 * latch["density"],
+        "strongarm_noise_uv": 1e6 * latch["sigma"],
         "cs1_ff": 1e15 * (cin1 + cz1), "cf1_ff": 1e15 * cf1, "cp1_ff": 1e15 * cp1,
         "cs2_ff": 1e15 * cs2, "cf2_ff": 1e15 * cf2,
         "a1": params.a1, "g": params.g, "a2": params.a2, "c1": params.c1, "c2": params.c2,

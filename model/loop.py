@@ -125,6 +125,7 @@ class Parameters:
     settle2: Settling
     comparator_offset: float = 0.0
     comparator_hysteresis: float = 0.0
+    ota1_offset: float = 0.0
 
     @property
     def g(self):
@@ -154,6 +155,11 @@ def ideal_parameters():
                       adder_g=1.0, adder_x1=10.0, adder_x2=20.0,
                       static1=ideal_static(), static2=ideal_static(),
                       settle1=Settling(), settle2=Settling())
+
+
+def with_offset(params, volts):
+    """The same loop with OTA1's input offset at volts, differential."""
+    return replace(params, ota1_offset=float(volts))
 
 
 def with_gain(params, gain_db):
@@ -206,6 +212,12 @@ def run(u, params, comparator_noise=None, cycles=CYCLES, vref=VREF):
     csum2 = p.cf2 + p.cp2 + p.cs2 + p.ct2
     g, a1, a2, c1, c2 = p.g, p.a1, p.a2, p.c1, p.c2
 
+    # an input offset of OTA1 moves its summing node by the same amount at
+    # every output, which the exchange of the input does not reverse
+    static1 = p.static1
+    if p.ota1_offset:
+        static1 = Static(swing=p.static1.swing, error=p.static1.error + p.ota1_offset)
+
     for n in range(cycles):
         y = ideal.GAIN * u + c1 * x1 + c2 * x2
         if comparator_noise is not None:
@@ -218,7 +230,7 @@ def run(u, params, comparator_noise=None, cycles=CYCLES, vref=VREF):
         last = v
 
         x1_next = _integrate(x1, a1 * (g * u - v * vref), p.cf1, p.cp1, csum1,
-                             p.static1, p.settle1)
+                             static1, p.settle1)
         x2 = _integrate(x2, a2 * x1, p.cf2, p.cp2, csum2, p.static2, p.settle2)
         x1 = x1_next
         states1[..., n + 1] = x1
@@ -237,14 +249,29 @@ class Sweep:
     peak_x2: float
 
 
-def sweep(inputs, params, comparator_noise=None):
+def sweep(inputs, params, comparator_noise=None, cycles=CYCLES, pair=False):
+    """Codes of whole conversions at the inputs, or of offset-cancelling
+    pairs, whose second conversion sees the input exchanged.
+
+    comparator_noise of a pair has shape inputs.shape + (2, cycles)."""
     inputs = np.asarray(inputs, dtype=float)
-    bits, x1, x2 = run(inputs, params, comparator_noise)
-    counts = ideal.double_sum(bits)
-    return Sweep(inputs=inputs, counts=counts, codes=ideal.code(counts),
-                 exact=ideal.exact_value(counts),
-                 peak_x1=float(np.max(np.abs(x1))), peak_x2=float(np.max(np.abs(x2))))
+    if not pair:
+        bits, x1, x2 = run(inputs, params, comparator_noise, cycles)
+        counts = ideal.double_sum(bits, cycles)
+        peak_x1, peak_x2 = np.max(np.abs(x1)), np.max(np.abs(x2))
+    else:
+        halves = []
+        for index, sign in enumerate((1.0, -1.0)):
+            noise = None if comparator_noise is None else comparator_noise[..., index, :]
+            bits, x1, x2 = run(sign * inputs, params, noise, cycles)
+            halves.append((ideal.double_sum(bits, cycles), np.max(np.abs(x1)), np.max(np.abs(x2))))
+        counts = ideal.pair_count(halves[0][0], halves[1][0], cycles)
+        peak_x1 = max(half[1] for half in halves)
+        peak_x2 = max(half[2] for half in halves)
+    return Sweep(inputs=inputs, counts=counts, codes=ideal.code(counts, cycles, pair),
+                 exact=ideal.exact_value(counts, cycles, pair),
+                 peak_x1=float(peak_x1), peak_x2=float(peak_x2))
 
 
-def codes(inputs, params):
-    return sweep(inputs, params).codes
+def codes(inputs, params, cycles=CYCLES, pair=False):
+    return sweep(inputs, params, cycles=cycles, pair=pair).codes

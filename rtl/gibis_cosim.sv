@@ -1,35 +1,54 @@
 // ==============================================================================
 // gibis_cosim.sv  Decimator wrapper for ngspice d_cosim
 // ==============================================================================
-// vlnggen sorts the ports of the top module, so every signal travels in one
-// input vector and one output vector. The d_cosim shim gives the first node of
-// a bracket on the instance line the most significant bit, and it only works
-// for descending ranges ([N:0]). The instance line therefore reads
+// vlnggen sorts the ports of the top module, and the d_cosim shim builds each
+// bit mask as an int, so every signal travels in vectors of 31 bits or fewer.
+// The shim gives the first node of a bracket on the instance line the most
+// significant bit, and it only works for descending ranges ([N:0]). The
+// output vectors follow each other in the order that vlnggen writes them to
+// outputs.h, status first, so the instance line reads
 //
-//   [dclk rst_n bit]                                inputs[2]  .. inputs[0]
-//   [intrst valid code13 .. code0 count14 .. count0] outputs[30] .. outputs[0]
-//
-// with code on outputs[28:15] and count on outputs[14:0].
+//   [dclk rst_n bit osr1 osr0 chop pd]              inputs[6]  .. inputs[0]
+//   [intrst valid swap code15 .. code0              status[18] .. status[0]
+//    count19 .. count0]                             count[19]  .. count[0]
 module gibis_cosim (
-    input  logic [2:0]  inputs,
-    output logic [30:0] outputs
+    input  logic [6:0]  inputs,
+    output logic [18:0] status,
+    output logic [19:0] count
 );
 
     logic        intrst;
     logic        valid;
-    logic [13:0] code;
-    logic [14:0] count;
+    logic        swap;
+    logic [15:0] code;
 
     gibis_decimator decimator (
-        .dclk     (inputs[2]),
-        .rst_n    (inputs[1]),
-        .decision (inputs[0]),
+        .dclk     (inputs[6]),
+        .rst_n    (inputs[5]),
+        .decision (inputs[4]),
+        .osr      (inputs[3:2]),
+        .chop     (inputs[1]),
+        .pd       (inputs[0]),
         .intrst   (intrst),
         .valid    (valid),
+        .swap     (swap),
         .code     (code),
         .count    (count)
     );
 
-    assign outputs = {intrst, valid, code, count};
+    assign status = {intrst, valid, swap, code};
+
+    // ------------------------------------------------------------------------
+    // Progress
+    // ------------------------------------------------------------------------
+    // Simulation only: a line in the ngspice log every 16 dclk edges lets a
+    // long transient show the cycle that it has reached.
+    logic [31:0] edges = 32'd0;
+
+    always_ff @(posedge inputs[6]) begin
+        edges <= edges + 32'd1;
+        if (edges[3:0] == 4'd15)
+            $display("gibis_cosim: dclk cycle %0d", edges + 32'd1);
+    end
 
 endmodule

@@ -1,79 +1,116 @@
 // ==============================================================================
-// gibis_decimator.sv  CoI2 decimator with code scaling by 160/255
+// gibis_decimator.sv  CoI2 decimator with four ratios and offset cancelling
 // ==============================================================================
 module gibis_decimator (
     input  logic        dclk,
     input  logic        rst_n,
+    input  logic        pd,
+    input  logic [1:0]  osr,
+    input  logic        chop,
     input  logic        decision,
     output logic        intrst,
     output logic        valid,
-    output logic [13:0] code,
-    output logic [14:0] count
+    output logic        swap,
+    output logic [15:0] code,
+    output logic [19:0] count
 );
 
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
-    logic last_decision;
+    logic       holding;
+    logic       last_decision;
+    logic       pair_first;
+    logic       pair_second;
+    logic [1:0] mode_osr;
 
     gibis_sequencer sequencer (
         .dclk          (dclk),
         .rst_n         (rst_n),
+        .pd            (pd),
+        .osr           (osr),
+        .chop          (chop),
+        .holding       (holding),
         .last_decision (last_decision),
+        .pair_first    (pair_first),
+        .pair_second   (pair_second),
+        .mode_osr      (mode_osr),
         .intrst        (intrst),
-        .valid         (valid)
+        .valid         (valid),
+        .swap          (swap)
     );
 
     // ------------------------------------------------------------------------
     // Double sum
     // ------------------------------------------------------------------------
-    logic [8:0]  accumulator1;
-    logic [14:0] accumulator2;
-    logic [8:0]  accumulator1_next;
+    // The decision only reaches the incrementer of accumulator1. accumulator2
+    // adds the registered accumulator1, so it lags by one decision, and the
+    // last sum is accumulator2 + accumulator1. Decision M - 1 is sampled on
+    // the edge that loads the result and is dropped, so an all-ones stream
+    // ends at M (M - 1) / 2 and does not wrap.
+    logic        clear_n;
+    logic [9:0]  accumulator1;
+    logic [18:0] accumulator2;
+    logic [18:0] last_sum;
+    logic [18:0] first_sum;
+    logic [18:0] full_scale;
+    logic [1:0]  result_osr;
+    logic        result_chop;
 
-    assign accumulator1_next = accumulator1 + {8'd0, decision};
+    assign clear_n  = rst_n & ~pd;
+    assign last_sum = accumulator2 + {9'd0, accumulator1};
 
-    // Decision 255 is sampled on the same edge that loads the result, and it is
-    // dropped so that an all-ones stream ends at 32640 and does not wrap.
-    always_ff @(posedge dclk or negedge rst_n) begin
-        if (!rst_n) begin
-            accumulator1 <= 9'd0;
-            accumulator2 <= 15'd0;
-            count        <= 15'd0;
+    always_comb begin
+        case (mode_osr)
+            2'b00:   full_scale = 19'd8128;
+            2'b01:   full_scale = 19'd32640;
+            2'b10:   full_scale = 19'd130816;
+            default: full_scale = 19'd523776;
+        endcase
+    end
+
+    always_ff @(posedge dclk or negedge clear_n) begin
+        if (!clear_n) begin
+            accumulator1 <= 10'd0;
+            accumulator2 <= 19'd0;
+            first_sum    <= 19'd0;
+            count        <= 20'd0;
+            result_osr   <= 2'b01;
+            result_chop  <= 1'b0;
+        end else if (holding) begin
+            accumulator1 <= 10'd0;
+            accumulator2 <= 19'd0;
+            first_sum    <= 19'd0;
+            count        <= 20'd0;
+            result_osr   <= 2'b01;
+            result_chop  <= 1'b0;
         end else if (last_decision) begin
-            accumulator1 <= 9'd0;
-            accumulator2 <= 15'd0;
-            count        <= accumulator2;
+            accumulator1 <= 10'd0;
+            accumulator2 <= 19'd0;
+            if (pair_first) begin
+                first_sum <= last_sum;
+            end else begin
+                count       <= pair_second
+                             ? {1'b0, first_sum} + {1'b0, full_scale} - {1'b0, last_sum}
+                             : {1'b0, last_sum};
+                result_osr  <= mode_osr;
+                result_chop <= pair_second;
+            end
         end else begin
-            accumulator1 <= accumulator1_next;
-            accumulator2 <= accumulator2 + {6'd0, accumulator1_next};
+            accumulator1 <= accumulator1 + {9'd0, decision};
+            accumulator2 <= accumulator2 + {9'd0, accumulator1};
         end
     end
 
     // ------------------------------------------------------------------------
     // Scaling
     // ------------------------------------------------------------------------
-    // round(B * 160 / 255) is formed as floor((5 B + 4) * 65793 / 2^19), which
-    // is exact for every 15-bit B and needs only shifts and adds. It is taken
-    // from count, so the adders switch once per conversion.
-    logic [17:0] numerator;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [34:0] product;
-    /* verilator lint_on UNUSEDSIGNAL */
-    logic [15:0] rounded;
-
-    assign numerator = {1'b0, count, 2'b00} + {3'd0, count} + 18'd4;
-    assign product   = {1'b0, numerator, 16'd0} + {9'd0, numerator, 8'd0}
-                     + {17'd0, numerator};
-    assign rounded   = product[34:19];
-
-    always_comb begin
-        if (rounded < 16'd2048)
-            code = 14'd0;
-        else if (rounded > 16'd18431)
-            code = 14'd16383;
-        else
-            code = 14'(rounded - 16'd2048);
-    end
+    // The code is taken from count, so its adders switch once per result.
+    gibis_scaler scaler (
+        .count (count),
+        .osr   (result_osr),
+        .chop  (result_chop),
+        .code  (code)
+    );
 
 endmodule

@@ -9,17 +9,18 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ideal  # noqa: E402
+
 HALF_CYCLE  = 75e-9
-CODE_BITS   = 14
-COUNT_BITS  = 15
-SCALE       = 160
-DIVISOR     = 255
-OFFSET      = 2048
 
 # A column whose largest value stays below this fraction of the largest logic
 # level in the file never rose, so it reads low instead of being split at half
 # of its own numerical noise.
 QUIET_FRACTION = 0.1
+
+# A file without the mode pins comes from a bench of the default mode.
+MODE_PINS = ("osr1", "osr0", "chop")
 
 
 class WaveformError(ValueError):
@@ -31,10 +32,23 @@ class Conversion:
     time: float
     code: int
     count: int
+    cycles: int = ideal.CYCLES
+    pair: bool = False
 
     @property
     def exact(self):
-        return self.count * SCALE / DIVISOR - OFFSET
+        return float(ideal.exact_value(self.count, self.cycles, self.pair))
+
+    @property
+    def mode(self):
+        return f"M = {self.cycles}" + (", offset cancelling" if self.pair else "")
+
+
+def widths(cycles, pair):
+    """Bits of code and count that a conversion of the mode can set."""
+    offset, largest, _ = ideal.code_limits(cycles)
+    biggest = ideal.full_count(cycles) * (2 if pair else 1)
+    return int(largest).bit_length(), int(biggest).bit_length()
 
 
 # ------------------------------------------------------------------------------
@@ -84,18 +98,19 @@ def signal_name(vector):
 
 
 def logic_columns(names):
-    """Column index of intrst, valid, codeN and countN."""
-    wanted = (["intrst", "valid"]
-              + [f"code{bit}" for bit in range(CODE_BITS)]
-              + [f"count{bit}" for bit in range(COUNT_BITS)])
+    """Column index of intrst, valid, the mode pins and every codeN and countN."""
     found = {}
     for index, vector in enumerate(names[1:], start=1):
         name = signal_name(vector)
-        if name in wanted:
+        if (name in ("intrst", "valid") + MODE_PINS
+                or re.fullmatch(r"(code|count)\d+", name)):
             if name in found:
                 raise WaveformError(f"two columns end in {name}")
             found[name] = index
-    missing = [name for name in wanted if name not in found]
+    missing = [name for name in ("intrst", "valid") if name not in found]
+    pins = [name for name in MODE_PINS if name in found]
+    if pins and len(pins) != len(MODE_PINS):
+        missing += [name for name in MODE_PINS if name not in found]
     if missing:
         raise WaveformError(f"missing columns: {' '.join(missing)}")
     return found
@@ -130,7 +145,16 @@ def conversions_from(names, data, half_cycle=HALF_CYCLE):
         return int(value > thresholds[name])
 
     def word(prefix, width, when):
+        absent = [f"{prefix}{bit}" for bit in range(width) if f"{prefix}{bit}" not in columns]
+        if absent:
+            raise WaveformError(f"missing columns: {' '.join(absent)}")
         return sum(level(f"{prefix}{bit}", when) << bit for bit in range(width))
+
+    def mode(when):
+        if "chop" not in columns:
+            return ideal.CYCLES, False
+        ratio = 2 * level("osr1", when) + level("osr0", when)
+        return ideal.RATIOS[ratio], bool(level("chop", when))
 
     records = []
     intrst = data[:, columns["intrst"]]
@@ -138,9 +162,13 @@ def conversions_from(names, data, half_cycle=HALF_CYCLE):
         when = edge + half_cycle
         if when > time[-1] or not level("valid", when):
             continue
+        # the pins are read before the edge, in the conversion that ended
+        cycles, pair = mode(edge - half_cycle)
+        code_bits, count_bits = widths(cycles, pair)
         records.append(Conversion(time=float(edge),
-                                  code=word("code", CODE_BITS, when),
-                                  count=word("count", COUNT_BITS, when)))
+                                  code=word("code", code_bits, when),
+                                  count=word("count", count_bits, when),
+                                  cycles=cycles, pair=pair))
     return records
 
 
@@ -174,7 +202,7 @@ def main():
     records = read_conversions(sys.argv[1])
     for record in records:
         print(f"{record.time * 1e6:10.3f} us  code {record.code:5d}"
-              f"  count {record.count:5d}  exact {record.exact:9.2f}")
+              f"  count {record.count:6d}  exact {record.exact:9.2f}  ({record.mode})")
     print(f"conversions = {len(records)}")
 
 

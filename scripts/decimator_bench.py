@@ -15,9 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import ideal  # noqa: E402
 
-RTL        = [ROOT / "rtl" / "gibis_sequencer.sv", ROOT / "rtl" / "gibis_decimator.sv"]
+RTL        = [ROOT / "rtl" / "gibis_sequencer.sv", ROOT / "rtl" / "gibis_scaler.sv",
+              ROOT / "rtl" / "gibis_decimator.sv"]
 SELFCHECK  = ROOT / "verification" / "decimator_tb.sv"
 RESET_TEST = ROOT / "verification" / "decimator_reset_tb.sv"
+SCALING    = ROOT / "verification" / "decimator_scaling_tb.sv"
+SCALER     = ROOT / "rtl" / "gibis_scaler.sv"
 VECTORS    = "decimator_vectors.txt"
 
 # ------------------------------------------------------------------------------
@@ -28,29 +31,42 @@ RANDOM_STREAMS = 48
 MODEL_INPUTS   = (-1.0, -0.95, -0.6, -0.3, 0.0, 0.05, 0.4, 0.75, 0.95, 1.0)
 # code boundaries 0/1 and 16382/16383, mid-scale and one below full scale
 TARGET_COUNTS  = (1, 3264, 3265, 3266, 16320, 29373, 29374, 32639)
+PAIR_INPUTS    = (0.4, -0.75, 0.0)
+PAIR_OFFSET    = 0.003
 POWERUP_HOLD   = 3
 RESET_HOLD     = 4
 RESET_RUN      = 2 * ideal.CYCLES + 8
+WAKE_CYCLES    = 66
 
 RESET_HIGH  = 0
 RESET_LOW   = 1
 RESET_PULSE = 2
+
+POWER_ON    = 0
+POWER_DOWN  = 1
+POWER_PULSE = 2
+
+DEFAULT_OSR = 1
 
 
 class BenchError(Exception):
     pass
 
 
+def ratio(osr):
+    return ideal.RATIOS[osr]
+
+
 # ------------------------------------------------------------------------------
 # Bit streams
 # ------------------------------------------------------------------------------
-def stream_for_count(target, last_bit=0):
-    """A stream whose double sum is target: greedy over the weights 255 .. 1."""
-    if not 0 <= target <= ideal.USED * (ideal.USED + 1) // 2:
+def stream_for_count(target, last_bit=0, cycles=ideal.CYCLES):
+    """A stream whose double sum is target: greedy over the weights M - 1 .. 1."""
+    if not 0 <= target <= ideal.full_count(cycles):
         raise ValueError(f"no stream has B = {target}")
     bits = []
     remaining = target
-    for weight in range(ideal.USED, 0, -1):
+    for weight in range(cycles - 1, 0, -1):
         take = int(weight <= remaining)
         bits.append(take)
         remaining -= take * weight
@@ -79,37 +95,69 @@ def target_streams(rng):
     return [stream_for_count(target, int(rng.integers(2))) for target in TARGET_COUNTS]
 
 
+def random_stream(rng, cycles=ideal.CYCLES):
+    density = rng.uniform(0.0, 1.0)
+    return (rng.random(cycles) < density).astype(int).tolist()
+
+
 def random_streams(rng):
-    streams = []
-    for _ in range(RANDOM_STREAMS):
-        density = rng.uniform(0.0, 1.0)
-        streams.append((rng.random(ideal.CYCLES) < density).astype(int).tolist())
-    return streams
+    return [random_stream(rng) for _ in range(RANDOM_STREAMS)]
+
+
+def pair_streams(u, cycles):
+    """Bits of both conversions of a pair, with an offset that the exchange
+    does not reverse."""
+    pair = ideal.convert_pair(u, cycles=cycles, offset=PAIR_OFFSET)
+    return list(pair.first.bits), list(pair.second.bits)
 
 
 # ------------------------------------------------------------------------------
 # Schedule
 # ------------------------------------------------------------------------------
 class Schedule:
-    """Reset level and decision of every cycle, in the order that they run."""
+    """rst_n, pd, mode pins and decision of every cycle, in the order that they run."""
 
     def __init__(self, seed=SEED):
         self.rng = np.random.default_rng(seed)
         self.cycles = []
+        self.osr = DEFAULT_OSR
+        self.chop = 0
+
+    def add(self, reset, decision, power=POWER_ON):
+        self.cycles.append((reset, power, self.osr, self.chop, int(decision)))
+
+    def pins(self, osr, chop):
+        """New mode pins from the next cycle on."""
+        self.osr, self.chop = osr, chop
+
+    def boundary(self, osr, chop):
+        """New mode pins from the last cycle so far on, so that the edge that
+        ends it (a conversion boundary) takes them."""
+        self.pins(osr, chop)
+        if self.cycles:
+            reset, power, _, _, decision = self.cycles[-1]
+            self.cycles[-1] = (reset, power, osr, chop, decision)
 
     def hold(self, cycles):
         for _ in range(cycles):
-            self.cycles.append((RESET_LOW, int(self.rng.integers(2))))
+            self.add(RESET_LOW, self.rng.integers(2))
 
-    def stream(self, bits, first=RESET_HIGH, stop=None):
+    def power_down(self, cycles, wake=WAKE_CYCLES):
+        """pd high for cycles, then the wake-up hold with random decisions."""
+        for _ in range(cycles):
+            self.add(RESET_HIGH, self.rng.integers(2), POWER_DOWN)
+        for _ in range(wake):
+            self.add(RESET_HIGH, self.rng.integers(2))
+
+    def stream(self, bits, first=RESET_HIGH, stop=None, power=POWER_ON):
         bits = bits if stop is None else bits[:stop]
         for index, bit in enumerate(bits):
-            self.cycles.append((first if index == 0 else RESET_HIGH, int(bit)))
+            self.add(first if index == 0 else RESET_HIGH, bit,
+                     power if index == 0 else POWER_ON)
 
 
-def schedule(seed=SEED):
-    plan = Schedule(seed)
-    plan.hold(POWERUP_HOLD)
+def default_mode(plan):
+    """The 72 conversions of M = 256 with resets among them."""
     for bits in fixed_streams() + model_streams() + target_streams(plan.rng):
         plan.stream(bits)
 
@@ -134,6 +182,117 @@ def schedule(seed=SEED):
             first = RESET_PULSE
         elif index == 36:
             first = RESET_PULSE
+
+
+def ratios(plan):
+    """All ones, all zeros, the model at +0.4 V and a random stream at every M."""
+    for osr, cycles in enumerate(ideal.RATIOS):
+        plan.boundary(osr, 0)
+        plan.stream([1] * cycles)
+        plan.stream([0] * cycles)
+        plan.stream(ideal.convert(0.4, cycles=cycles).bits)
+        plan.stream(random_stream(plan.rng, cycles))
+
+
+def pairs(plan):
+    """Offset-cancelling pairs at every M, the extremes at M = 1024."""
+    for osr, cycles in enumerate(ideal.RATIOS):
+        plan.boundary(osr, 1)
+        for u in PAIR_INPUTS if cycles == ideal.CYCLES else PAIR_INPUTS[:1]:
+            for bits in pair_streams(u, cycles):
+                plan.stream(bits)
+    cycles = ideal.RATIOS[3]
+    plan.stream([1] * cycles)
+    plan.stream([0] * cycles)
+    plan.stream([0] * cycles)
+    plan.stream([1] * cycles)
+    plan.boundary(DEFAULT_OSR, 1)
+    for _ in range(4):
+        plan.stream(random_stream(plan.rng))
+
+
+def mode_changes(plan):
+    """osr and chop changed inside conversions and pairs."""
+    plan.boundary(3, 0)
+    plan.stream([1] * 500)
+    plan.pins(0, 0)
+    plan.stream([1] * (ratio(3) - 500))
+    plan.stream([1] * ratio(0))
+
+    # chop dropped inside the first conversion of a pair
+    plan.boundary(DEFAULT_OSR, 1)
+    plan.stream(random_stream(plan.rng), stop=80)
+    plan.pins(DEFAULT_OSR, 0)
+    plan.stream(random_stream(plan.rng)[80:])
+    plan.stream(random_stream(plan.rng))
+
+    # osr changed inside the first conversion, then inside the second
+    plan.boundary(DEFAULT_OSR, 1)
+    plan.stream(random_stream(plan.rng), stop=200)
+    plan.pins(0, 1)
+    plan.stream(random_stream(plan.rng)[200:])
+    for _ in range(2):
+        plan.stream(random_stream(plan.rng, ratio(0)))
+    plan.stream(random_stream(plan.rng, ratio(0)), stop=60)
+    plan.pins(2, 1)
+    plan.stream(random_stream(plan.rng, ratio(0))[60:])
+    for _ in range(2):
+        plan.stream(random_stream(plan.rng, ratio(2)))
+
+    # chop dropped inside the first conversion of a pair at M = 512, then
+    # raised inside the conversion that follows
+    plan.stream(random_stream(plan.rng, ratio(2)), stop=300)
+    plan.pins(2, 0)
+    plan.stream(random_stream(plan.rng, ratio(2))[300:])
+    plan.stream(random_stream(plan.rng, ratio(2)), stop=10)
+    plan.pins(DEFAULT_OSR, 1)
+    plan.stream(random_stream(plan.rng, ratio(2))[10:])
+    for _ in range(2):
+        plan.stream(random_stream(plan.rng))
+
+
+def power_cycles(plan):
+    """pd inside conversions and pairs, with the wake-up hold after it."""
+    plan.boundary(DEFAULT_OSR, 0)
+    plan.stream(random_stream(plan.rng), stop=120)
+    plan.power_down(5)
+    plan.stream(random_stream(plan.rng))
+
+    # a pulse that no dclk edge sees, inside the second conversion of a pair
+    plan.boundary(DEFAULT_OSR, 1)
+    plan.stream(random_stream(plan.rng))
+    plan.stream(random_stream(plan.rng), stop=90)
+    # the edge that closes the pulse's own cycle is the first of the hold
+    plan.add(RESET_HIGH, 1, POWER_PULSE)
+    plan.power_down(0, wake=WAKE_CYCLES - 1)
+    for _ in range(2):
+        plan.stream(random_stream(plan.rng))
+
+    # pd at the boundary of a conversion of M = 128, rst_n inside the hold
+    plan.boundary(0, 0)
+    plan.stream(random_stream(plan.rng, ratio(0)))
+    plan.power_down(3, wake=20)
+    plan.hold(2)
+    plan.stream(random_stream(plan.rng, ratio(0)))
+
+    # rst_n and pd together, pd falling last
+    plan.boundary(DEFAULT_OSR, 0)
+    plan.stream(random_stream(plan.rng), stop=40)
+    plan.hold(2)
+    for _ in range(3):
+        plan.add(RESET_LOW, plan.rng.integers(2), POWER_DOWN)
+    plan.add(RESET_LOW, plan.rng.integers(2))
+    plan.stream(random_stream(plan.rng))
+
+
+def schedule(seed=SEED):
+    plan = Schedule(seed)
+    plan.hold(POWERUP_HOLD)
+    default_mode(plan)
+    ratios(plan)
+    pairs(plan)
+    mode_changes(plan)
+    power_cycles(plan)
     plan.hold(2)
     return plan.cycles
 
@@ -146,55 +305,99 @@ class Reference:
 
     def __init__(self):
         self.rst_n = False
-        self.decisions = []
-        self.count = 0
-        self.valid = False
+        self.pd = False
+        self.pins = (DEFAULT_OSR, 0)
+        self.wake = WAKE_CYCLES
         self.new_result = False
-
-    def outputs(self):
-        intrst = int(not self.rst_n or not self.decisions)
-        valid = int(self.valid and self.rst_n)
-        return (intrst, valid, self.count, int(ideal.code(self.count)))
+        self.clear()
 
     def clear(self):
         self.decisions = []
+        self.pending = True
+        self.ready = False
+        self.swap = False
+        self.mode_held = False
+        self.mode = (DEFAULT_OSR, 0)
+        self.first_count = 0
         self.count = 0
-        self.valid = False
+        self.result_mode = (DEFAULT_OSR, False)
 
-    def cycle(self, reset, decision):
+    def outputs(self):
+        cleared = not self.rst_n or self.pd
+        intrst = int(cleared or self.pending or self.wake < WAKE_CYCLES)
+        valid = int(self.ready and not cleared)
+        swap = int(self.swap and not cleared)
+        osr, pair = self.result_mode
+        code = int(ideal.code(self.count, ratio(osr), pair))
+        return (intrst, valid, swap, self.count, code)
+
+    def cycle(self, reset, power, osr, chop, decision):
         after = self.outputs()
         result = int(self.new_result)
         self.new_result = False
 
-        if reset in (RESET_LOW, RESET_PULSE):
+        self.pins = (osr, chop)
+        if reset in (RESET_LOW, RESET_PULSE) or power in (POWER_DOWN, POWER_PULSE):
             self.clear()
+        if power in (POWER_DOWN, POWER_PULSE):
+            self.wake = 0
         self.rst_n = reset != RESET_LOW
+        self.pd = power == POWER_DOWN
         before = self.outputs()
 
-        if self.rst_n:
-            self.decisions.append(decision)
-            if len(self.decisions) == ideal.CYCLES:
-                self.count = int(ideal.double_sum(self.decisions))
-                self.valid = True
-                self.new_result = True
-                self.decisions = []
+        if self.pd:
+            pass
+        elif not self.rst_n:
+            self.wake = WAKE_CYCLES
+        elif self.wake < WAKE_CYCLES:
+            self.wake += 1
+            self.clear()
+        else:
+            self.edge(decision)
         return after, before, result
+
+    def edge(self, decision):
+        if not self.mode_held:
+            self.mode = self.pins
+            self.mode_held = True
+        self.pending = False
+        self.decisions.append(decision)
+        osr, chop = self.mode
+        cycles = ratio(osr)
+        if len(self.decisions) < cycles:
+            return
+
+        count = int(ideal.double_sum(self.decisions, cycles))
+        first = bool(chop) and not self.swap
+        if first:
+            self.first_count = count
+            self.ready = False
+        else:
+            second = bool(chop)
+            self.count = ideal.pair_count(self.first_count, count, cycles) if second else count
+            self.result_mode = (osr, second)
+            self.ready = True
+            self.new_result = True
+        self.swap = first and self.pins[1] == 1 and self.pins[0] == osr
+        self.mode = self.pins
+        self.pending = True
+        self.decisions = []
 
 
 def vectors(cycles):
-    """One row per cycle: reset, decision, outputs after and before the edge,
-    and 1 where a new conversion's result is compared."""
+    """One row per cycle: rst_n action, pd action, osr, chop, decision, outputs
+    after and before the edge, and 1 where a new result is compared."""
     reference = Reference()
     rows = []
-    for reset, decision in cycles:
-        after, before, result = reference.cycle(reset, decision)
-        rows.append((reset, decision) + after + before + (result,))
+    for reset, power, osr, chop, decision in cycles:
+        after, before, result = reference.cycle(reset, power, osr, chop, decision)
+        rows.append((reset, power, osr, chop, decision) + after + before + (result,))
     return rows
 
 
 def write_vectors(path, rows, seed=SEED):
     lines = [f"# {path.name}  generated by scripts/decimator_bench.py (seed {seed})",
-             "# reset decision | intrst valid count code after the edge"
+             "# reset pd osr chop decision | intrst valid swap count code after the edge"
              " | before the edge | result"]
     lines += [" ".join(str(value) for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -202,6 +405,12 @@ def write_vectors(path, rows, seed=SEED):
 
 def planned_conversions(rows):
     return sum(row[-1] for row in rows)
+
+
+def planned_checks():
+    """Counts that the scaling testbench must compare, over every mode."""
+    return sum(ideal.full_count(cycles) * factor + 1
+               for cycles in ideal.RATIOS for factor in (1, 2))
 
 
 # ------------------------------------------------------------------------------
@@ -236,6 +445,13 @@ def selfcheck_figures(text, cycles, conversions):
     if figures["conversions"] != conversions:
         raise BenchError(f"{figures['conversions']} conversions compared"
                          f" of {conversions} planned")
+    return figures
+
+
+def scaling_figures(text):
+    figures = read_figures(text, ("checks", "failures"))
+    if figures["checks"] != planned_checks():
+        raise BenchError(f"{figures['checks']} scaling checks of {planned_checks()} planned")
     return figures
 
 
@@ -316,6 +532,16 @@ def bench(folder):
             print(f"  {line}")
         selfchecks.append(figures)
     failures, conversions = combine(selfchecks)
+
+    for simulator, runner in (("icarus", icarus), ("verilator", verilator)):
+        text = runner("decimator_scaling_tb", [SCALER, SCALING], folder,
+                      f"{simulator}_scaling", [])
+        figures = scaling_figures(text)
+        print(f"{simulator} scaling: {figures['failures']} failures in"
+              f" {figures['checks']} counts")
+        for line in mismatches(text):
+            print(f"  {line}")
+        failures += figures["failures"]
 
     text = icarus("decimator_reset_tb", RTL + [RESET_TEST], folder, "icarus_reset",
                   [f"+hold={RESET_HOLD}", f"+run={RESET_RUN}", f"+seed={SEED}"])

@@ -23,6 +23,10 @@ OFFSET    = 2048
 CODE_MAX  = 16383
 MID_CODE  = 8192
 
+# conversion length for each osr[1:0]
+RATIOS    = (128, 256, 512, 1024)
+PAIR_SCALE = 80
+
 
 @dataclass(frozen=True)
 class Conversion:
@@ -62,45 +66,95 @@ def loop(u, vref=VREF, cycles=CYCLES):
     return bits, states1, states2
 
 
-def double_sum(bits):
-    """B, the double sum of the first 255 bits (the last bit is not used)."""
+def double_sum(bits, cycles=CYCLES):
+    """B, the double sum of the first cycles - 1 bits (the last bit is not used)."""
     bits = np.asarray(bits)
-    if bits.shape[-1] < USED:
-        raise ValueError(f"{bits.shape[-1]} bits, a conversion needs {USED}")
+    used = cycles - 1
+    if cycles not in RATIOS:
+        raise ValueError(f"{cycles} cycles is not a conversion length")
+    if bits.shape[-1] < used:
+        raise ValueError(f"{bits.shape[-1]} bits, a conversion needs {used}")
     if not np.isin(bits, (0, 1)).all():
         raise ValueError("bits must be 0 or 1")
-    weights = np.arange(USED, 0, -1)
-    return np.sum(bits[..., :USED] * weights, axis=-1)
+    weights = np.arange(used, 0, -1)
+    return np.sum(bits[..., :used] * weights, axis=-1)
 
 
-def exact_value(count):
-    """The code before rounding, B x 160 / 255 - 2048."""
-    return np.asarray(count) * SCALE / DIVISOR - OFFSET
+def full_count(cycles=CYCLES):
+    """B of an all-ones stream, M (M - 1) / 2."""
+    if cycles not in RATIOS:
+        raise ValueError(f"{cycles} cycles is not a conversion length")
+    return cycles * (cycles - 1) // 2
 
 
-def code(count):
-    """round(B x 160 / 255) - 2048 limited to 0..16383, in integers."""
+def pair_count(first, second, cycles=CYCLES):
+    """Count of an offset-cancelling pair, B_A + (Bmax - B_B)."""
+    return first + full_count(cycles) - second
+
+
+def code_limits(cycles=CYCLES):
+    """Offset 8 M, largest code 64 M - 1 and mid-scale 32 M of one ratio."""
+    full_count(cycles)
+    return 8 * cycles, 64 * cycles - 1, 32 * cycles
+
+
+def exact_value(count, cycles=CYCLES, pair=False):
+    """The code before rounding, k B / (M - 1) - 8 M with k = 160, or 80 for a pair."""
+    scale = PAIR_SCALE if pair else SCALE
+    offset, _, _ = code_limits(cycles)
+    return np.asarray(count) * scale / (cycles - 1) - offset
+
+
+def code(count, cycles=CYCLES, pair=False):
+    """round(k B / (M - 1)) - 8 M limited to 0 .. 64 M - 1, in integers."""
     count = np.asarray(count, dtype=np.int64)
     if (count < 0).any():
         raise ValueError("B cannot be negative")
+    scale = PAIR_SCALE if pair else SCALE
+    offset, largest, _ = code_limits(cycles)
 
-    # the divisor is odd, so no quotient lies exactly on a half
-    rounded = (count * SCALE + DIVISOR // 2) // DIVISOR
-    result = np.clip(rounded - OFFSET, 0, CODE_MAX)
+    # M - 1 is odd, so no quotient lies exactly on a half
+    divisor = 2 * (cycles - 1)
+    rounded = (2 * scale * count + cycles - 1) // divisor
+    result = np.clip(rounded - offset, 0, largest)
     return int(result) if result.ndim == 0 else result
 
 
-def line_code(u, vref=VREF):
-    """The straight line through code 8192 at 0 V, one LSB = Vref / 8192."""
-    return MID_CODE + MID_CODE * np.asarray(u, dtype=float) / vref
+def line_code(u, vref=VREF, cycles=CYCLES):
+    """The straight line through code 32 M at 0 V, one LSB = Vref / (32 M)."""
+    _, _, middle = code_limits(cycles)
+    return middle + middle * np.asarray(u, dtype=float) / vref
 
 
-def convert(u, vref=VREF):
-    bits, x1, x2 = loop(float(u), vref)
-    count = int(double_sum(bits))
+def convert(u, vref=VREF, cycles=CYCLES):
+    bits, x1, x2 = loop(float(u), vref, cycles)
+    count = int(double_sum(bits, cycles))
     return Conversion(u=float(u), bits=tuple(int(b) for b in bits),
                       x1=x1, x2=x2, count=count,
-                      exact=float(exact_value(count)), code=code(count))
+                      exact=float(exact_value(count, cycles)),
+                      code=code(count, cycles))
+
+
+@dataclass(frozen=True)
+class Pair:
+    """An offset-cancelling pair, the second conversion with the input exchanged."""
+
+    u: float
+    first: Conversion
+    second: Conversion
+    count: int
+    exact: float
+    code: int
+
+
+def convert_pair(u, vref=VREF, cycles=CYCLES, offset=0.0):
+    """offset is an input-referred offset that the exchange does not reverse."""
+    first = convert(float(u) + offset, vref, cycles)
+    second = convert(-float(u) + offset, vref, cycles)
+    count = pair_count(first.count, second.count, cycles)
+    return Pair(u=float(u), first=first, second=second, count=count,
+                exact=float(exact_value(count, cycles, pair=True)),
+                code=code(count, cycles, pair=True))
 
 
 # ------------------------------------------------------------------------------

@@ -12,7 +12,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from conversions import DIVISOR, SCALE, read_conversions  # noqa: E402
+from conversions import read_conversions  # noqa: E402
+from ideal import DIVISOR, SCALE  # noqa: E402
 from crossings import CrossingError, read_extracted  # noqa: E402
 
 TCLK_NS = 151.5

@@ -87,7 +87,7 @@ Rinn   inn_src vin_n 1k
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n {stop:.6g} 0 2n
+tran 10n {stop:.6g} 0 $conversion_step
 meas tran supply_a avg i(Vdd) from={start:.6g} to={end:.6g}
 meas tran refp_a avg i(Vrefp) from={start:.6g} to={end:.6g}
 meas tran refn_a avg i(Vrefn) from={start:.6g} to={end:.6g}

@@ -5,6 +5,9 @@
 """`xtrtol_compare.py config CONFIG` prints a copy of the configuration whose
 [spice] init lines lack `set xtrtol=7`, and `xtrtol_compare.py table WITHOUT
 WITH [SOURCE]` writes the table of the conversion runs in the two folders.
+`config CONFIG SETTING OTHER` and `table WITHOUT WITH SOURCE SETTING` do the
+same for another init line, which the copy holds as OTHER in place of SETTING
+(the conversion decks' maximum step, `set conversion_step=...`).
 
 A run folder is one that holds run.log (a deck) or command.log (a command
 bench) and is named after its corner, under a folder named after its bench.
@@ -36,15 +39,17 @@ class CompareError(ValueError):
 # ------------------------------------------------------------------------------
 # Configuration without the setting
 # ------------------------------------------------------------------------------
-def without_setting(text):
-    """The configuration text with the setting taken out of its one init line."""
+def without_setting(text, setting=SETTING, other=None):
+    """The configuration text with the setting taken out of its one init line,
+    or replaced there by other."""
     lines = INIT_LINE.findall(text)
     if len(lines) != 1:
         raise CompareError(f"{len(lines)} init lines, expected 1")
     items = [item.strip() for item in lines[0].split(",")]
-    if items.count(SETTING) != 1:
-        raise CompareError(f"the init line does not hold {SETTING} once")
-    kept = ", ".join(item for item in items if item != SETTING)
+    if items.count(setting) != 1:
+        raise CompareError(f"the init line does not hold {setting} once")
+    kept = ", ".join(other if item == setting else item
+                     for item in items if item != setting or other)
     return PATIENCE + INIT_LINE.sub(f"init = [{kept}]", text)
 
 
@@ -125,9 +130,11 @@ def seconds(value):
     return "" if value is None else f"{value:.0f} s"
 
 
-def table(found, source):
-    lines = ["# Conversions with and without set xtrtol=7", "",
-             f"Runs of `make xtrtol-compare`, {source}. Difference is B with the"
+def table(found, source, setting=SETTING):
+    name = setting.strip('"')
+    target = "xtrtol-compare" if setting == SETTING else "step-compare"
+    lines = [f"# Conversions with and without {name}", "",
+             f"Runs of `make {target}`, {source}. Difference is B with the"
              " setting less B without it.", "",
              "| Bench | Corner | Conversion | B without | B with | Difference"
              " | CPU without | CPU with |",
@@ -147,9 +154,12 @@ def main(argv):
     try:
         if len(argv) == 3 and argv[1] == "config":
             print(without_setting(Path(argv[2]).read_text()), end="")
-        elif len(argv) in (4, 5) and argv[1] == "table":
-            source = argv[4] if len(argv) == 5 else "source not given"
-            print(table(pairs(read_runs(argv[2]), run_folders(argv[3])), source), end="")
+        elif len(argv) == 5 and argv[1] == "config":
+            print(without_setting(Path(argv[2]).read_text(), f'"{argv[3]}"', f'"{argv[4]}"'), end="")
+        elif len(argv) in (4, 5, 6) and argv[1] == "table":
+            source = argv[4] if len(argv) >= 5 else "source not given"
+            setting = f'"{argv[5]}"' if len(argv) == 6 else SETTING
+            print(table(pairs(read_runs(argv[2]), run_folders(argv[3])), source, setting), end="")
         else:
             sys.exit(__doc__)
     except (CompareError, OSError, ValueError) as error:

@@ -71,6 +71,91 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
         conversion_post.main()
 
 
+def test_supply_shift_in_counts_of_b_in_both_orders():
+    # one count of B across the rounding boundary at +0.4 V moves the code
+    up = conversion_post.figures("supply", [record(11469, 21542), record(11468, 21541)])
+    down = conversion_post.figures("supply", [record(11468, 21541), record(11470, 21544)])
+    assert (up["shift_counts"], up["shift_lsb"]) == (1, 1)
+    assert (down["shift_counts"], down["shift_lsb"]) == (3, 2)
+
+
+# ------------------------------------------------------------------------------
+# Modes
+# ------------------------------------------------------------------------------
+def test_pair_error_from_the_line_of_its_ratio():
+    pair = Conversion(time=0.0, code=11469, count=43084, cycles=256, pair=True)
+    values = conversion_post.mode_figures([pair], 0.4)
+    assert values["line"] == pytest.approx(11468.8, abs=1e-9)
+    assert values["error_lsb"] == pytest.approx(0.2, abs=1e-9)
+    assert values["exact_error_lsb"] == pytest.approx(-0.25, abs=0.01)
+
+
+def test_short_conversion_error_in_its_own_lsb():
+    # the line of M = 128 runs through 4096 with 4096 LSB per volt
+    short = Conversion(time=0.0, code=5730, count=5361, cycles=128)
+    values = conversion_post.mode_figures([short], 0.4)
+    assert values["line"] == pytest.approx(5734.4, abs=1e-9)
+    assert values["error_lsb"] == pytest.approx(4.4, abs=1e-9)
+    negative = conversion_post.mode_figures([short], -0.4)
+    assert negative["error_lsb"] == pytest.approx(5730 - 2457.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_modes_need_one_record(count):
+    with pytest.raises(ValueError):
+        conversion_post.mode_figures([record(8192)] * count, 0.0)
+
+
+def write_sources(path, inp, inn):
+    rows = [f"{time:.8e} {p:.8e} {n:.8e}" for time, p, n in zip((0.0, 1e-6, 2e-6), inp, inn)]
+    path.write_text("time v(inp_src) v(inn_src)\n" + "\n".join(rows) + "\n")
+
+
+def test_input_voltage_from_the_sources(tmp_path):
+    write_sources(tmp_path / "w.txt", [0.7] * 3, [1.1] * 3)
+    assert conversion_post.input_voltage(tmp_path / "w.txt") == pytest.approx(-0.4)
+
+
+def test_input_that_moves_fails(tmp_path):
+    write_sources(tmp_path / "w.txt", [1.1, 1.1, 1.2], [0.7] * 3)
+    with pytest.raises(WaveformError):
+        conversion_post.input_voltage(tmp_path / "w.txt")
+
+
+def test_input_without_its_sources_fails():
+    with pytest.raises(WaveformError, match="inp_src"):
+        conversion_post.input_voltage(Path(__file__).resolve().parent / "cases" / "wrdata_pair.txt")
+
+
+def test_wakeup_compares_the_first_conversion_with_the_next():
+    first = Conversion(time=98.8e-6, code=11470, count=21544)
+    second = Conversion(time=137.6e-6, code=11469, count=21542)
+    values = conversion_post.wakeup_figures([first, second], 50e-6)
+    assert (values["shift_lsb"], values["shift_counts"]) == (1, 2)
+    assert values["first_code_us"] == pytest.approx(48.8, abs=1e-6)
+    swapped = conversion_post.wakeup_figures([second, first], 50e-6)
+    assert (swapped["shift_lsb"], swapped["shift_counts"]) == (1, 2)
+
+
+def test_wakeup_needs_two_conversions_after_pd():
+    late = Conversion(time=98.8e-6, code=1, count=1)
+    with pytest.raises(ValueError):
+        conversion_post.wakeup_figures([late], 50e-6)
+    with pytest.raises(ValueError):
+        conversion_post.wakeup_figures([late, late], 120e-6)
+
+
+def test_pd_falling_edge(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(pd)\n0 1.8\n49e-6 1.8\n51e-6 0\n60e-6 0\n")
+    assert conversion_post.falling_edge(path, "pd") == pytest.approx(50e-6)
+    path.write_text("time v(pd)\n0 0\n49e-6 0\n51e-6 1.8\n60e-6 1.8\n")
+    with pytest.raises(WaveformError):
+        conversion_post.falling_edge(path, "pd")
+    with pytest.raises(WaveformError, match="pd"):
+        conversion_post.falling_edge(path, "rst_n")
+
+
 # ------------------------------------------------------------------------------
 # Transfer
 # ------------------------------------------------------------------------------

@@ -136,3 +136,52 @@ def test_code_shift_in_both_orders():
     high = Conversion(time=1e-6, code=11469, count=21542)
     assert conversions.code_shift(low, high) == 3
     assert conversions.code_shift(high, low) == -3
+
+
+# ------------------------------------------------------------------------------
+# Modes
+# ------------------------------------------------------------------------------
+# wrdata_pair.txt: chop and osr0 high, a pair ending 256 cycles after a first
+# conversion whose edge has valid low, code 11469 and count 43084 (B_A 21542,
+# B_B 11098). wrdata_osr128.txt: every mode pin low, code 5734 and B 5364.
+PAIR = CASES / "wrdata_pair.txt"
+OSR128 = CASES / "wrdata_osr128.txt"
+
+
+def test_pair_gives_one_record_a_pair():
+    records = conversions.read_conversions(PAIR)
+    assert [(record.code, record.count, record.cycles, record.pair)
+            for record in records] == [(11469, 43084, 256, True)]
+
+
+def test_pair_exact_value_uses_half_the_scale():
+    record = conversions.read_conversions(PAIR)[0]
+    assert record.exact == pytest.approx(43084 * 80 / 255 - 2048, abs=1e-9)
+    assert record.exact == pytest.approx(11468.55, abs=0.01)
+
+
+def test_short_conversion_mode_and_exact_value():
+    record = conversions.read_conversions(OSR128)[0]
+    assert (record.code, record.count, record.cycles, record.pair) == (5734, 5364, 128, False)
+    assert record.exact == pytest.approx(5364 * 160 / 127 - 1024, abs=1e-9)
+
+
+def test_default_mode_without_mode_pins():
+    record = conversions.read_conversions(TWO)[0]
+    assert (record.cycles, record.pair) == (256, False)
+
+
+def test_mode_bit_missing_for_the_pair_count():
+    with pytest.raises(WaveformError, match="count15"):
+        conversions.read_conversions(CASES / "wrdata_pair_missing_count15.txt")
+
+
+def test_one_mode_pin_missing(tmp_path):
+    names, data = conversions.read_wrdata(PAIR)
+    keep = [index for index, name in enumerate(names) if name != "v(chop)"]
+    path = tmp_path / "no_chop.txt"
+    lines = [" ".join(names[index] for index in keep)]
+    lines += [" ".join(f"{row[index]:.8e}" for index in keep) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="chop"):
+        conversions.read_conversions(path)

@@ -29,7 +29,10 @@ TOLERANCE = 3e-9
 # Stimulus
 # ------------------------------------------------------------------------------
 # Conversions in order. The fifth is cut by rst_n after 100 decisions, and its
-# ones must not reach the conversion that follows the second reset.
+# ones must not reach the conversion that follows the second reset. The mode
+# pins then ask for a pair at M = 128 and single conversions at M = 512, and
+# pd falls inside the first of those, so every input bit and both output
+# vectors must sit in their place.
 STREAMS = [
     ("ones",  [1] * 256),
     ("zeros", [0] * 256),
@@ -39,6 +42,11 @@ STREAMS = [
 CUT_DECISIONS = 100
 RESET_EDGES   = 3
 FINAL_STREAM  = ("+0.4", list(ideal.convert(0.4).bits))
+PAIR          = ideal.convert_pair(0.4, cycles=128, offset=0.003)
+LONG          = ideal.convert(0.4, cycles=512)
+PD_DECISIONS  = 50
+PD_EDGES      = 3
+WAKE_EDGES    = 66
 
 
 def edge_time(edge):
@@ -46,12 +54,17 @@ def edge_time(edge):
 
 
 class Schedule:
-    """Bit for every dclk edge, the rst_n windows and the expected results."""
+    """Bit for every dclk edge, the rst_n and pd windows, the mode pin changes
+    and the expected results."""
 
     def __init__(self):
         self.bits = []
         self.expected = []
+        self.ends = []
         self.resets = []
+        self.powers = []
+        self.modes = [(0, 1, 0)]
+        self.swaps = []
 
         self.hold_reset(4, start=0.0)
         for name, stream in STREAMS:
@@ -59,16 +72,41 @@ class Schedule:
         self.bits += [1] * CUT_DECISIONS
         self.hold_reset(RESET_EDGES, start=edge_time(len(self.bits) - 1) + TCLK / 4)
         self.convert(*FINAL_STREAM)
+
+        self.boundary(0, 1)
+        self.bits += list(PAIR.first.bits)
+        self.ends.append(len(self.bits) - 1)
+        self.swaps.append(len(self.bits) - 1)
+        self.bits += list(PAIR.second.bits)
+        self.swaps.append(len(self.bits) - 1)
+        self.result("pair", PAIR.count, PAIR.code)
+
+        self.boundary(2, 0)
+        self.convert("+0.4 at 512", list(LONG.bits))
+        self.bits += [1] * PD_DECISIONS
+        start = edge_time(len(self.bits) - 1) + TCLK / 4
+        self.bits += [1] * PD_EDGES
+        self.powers.append((start, edge_time(len(self.bits) - 1) + TCLK / 4))
+        self.bits += [1] * WAKE_EDGES
+        self.convert("+0.4 at 512", list(LONG.bits))
         self.bits += [0] * 2
 
     def hold_reset(self, edges, start):
         self.bits += [1] * edges
         self.resets.append((start, edge_time(len(self.bits) - 1) + TCLK / 4))
 
+    def boundary(self, osr, chop):
+        """Mode pins taken at the edge that ends the conversion so far."""
+        self.modes.append((len(self.bits) - 1, osr, chop))
+
     def convert(self, name, stream):
         self.bits += stream
-        count = int(ideal.double_sum(stream))
-        self.expected.append((name, len(self.bits) - 1, count, ideal.code(count)))
+        count = int(ideal.double_sum(stream, len(stream)))
+        self.result(name, count, ideal.code(count, len(stream)))
+
+    def result(self, name, count, code):
+        self.ends.append(len(self.bits) - 1)
+        self.expected.append((name, len(self.bits) - 1, count, code))
 
     @property
     def stop(self):
@@ -76,29 +114,40 @@ class Schedule:
 
     def stimulus(self):
         """The stimulus.inc that the deck includes."""
-        rst = [(0.0, 0.0)]
-        for start, release in self.resets:
-            if start > 0.0:
-                rst += [(start, HIGH), (start + EDGE_TIME, 0.0)]
-            rst += [(release, 0.0), (release + EDGE_TIME, HIGH)]
+        def windows(spans, idle, active):
+            points = [(0.0, active if spans[0][0] == 0.0 else idle)]
+            for start, release in spans:
+                if start > 0.0:
+                    points += [(start, idle), (start + EDGE_TIME, active)]
+                points += [(release, active), (release + EDGE_TIME, idle)]
+            return points
 
-        # bit moves half a cycle before the edge that samples it
-        level = HIGH * self.bits[0]
-        points = [(0.0, level)]
-        for edge, value in enumerate(self.bits[1:], start=1):
-            if HIGH * value != level:
-                change = edge_time(edge) - TCLK / 2
-                points += [(change, level), (change + EDGE_TIME, HIGH * value)]
-                level = HIGH * value
+        # bit and the mode pins move half a cycle before the edge that takes them
+        def steps(levels):
+            level = levels[0][1]
+            points = [(0.0, level)]
+            for edge, value in levels[1:]:
+                if value != level:
+                    change = edge_time(edge) - TCLK / 2
+                    points += [(change, level), (change + EDGE_TIME, value)]
+                    level = value
+            return points
 
         def pwl(pairs):
             return "\n".join(f"+ {t:.6e} {v:g}" for t, v in pairs)
 
-        return (f".param tclk = {TCLK:.6e}\n"
-                f".param tfirst = {TFIRST:.6e}\n"
-                f".csparam tstop = {self.stop:.6e}\n"
-                f"Vrst rst_n 0 PWL(\n{pwl(rst)}\n+ )\n"
-                f"Vbit bit 0 PWL(\n{pwl(points)}\n+ )\n")
+        sources = {
+            "Vrst  rst_n": windows(self.resets, HIGH, 0.0),
+            "Vpd   pd":    windows(self.powers, 0.0, HIGH),
+            "Vbit  bit":   steps([(edge, HIGH * bit) for edge, bit in enumerate(self.bits)]),
+            "Vosr1 osr1":  steps([(edge, HIGH * (osr >> 1)) for edge, osr, _ in self.modes]),
+            "Vosr0 osr0":  steps([(edge, HIGH * (osr & 1)) for edge, osr, _ in self.modes]),
+            "Vchop chop":  steps([(edge, HIGH * chop) for edge, _, chop in self.modes]),
+        }
+        lines = [f".param tclk = {TCLK:.6e}", f".param tfirst = {TFIRST:.6e}",
+                 f".csparam tstop = {self.stop:.6e}"]
+        lines += [f"{source} 0 PWL(\n{pwl(points)}\n+ )" for source, points in sources.items()]
+        return "\n".join(lines) + "\n"
 
 
 SCHEDULE = Schedule()
@@ -142,10 +191,34 @@ def high_intervals(time, values):
     return list(zip(crossings[0::2], crossings[1::2]))
 
 
-def column(path, name):
+def records_of(path):
+    """(time, code, count) at each rise of intrst with valid high half a cycle
+    later, every code and count bit read whatever the mode pins say."""
     names, data = conversions.read_wrdata(path)
-    index = conversions.logic_columns(names)[name]
-    return data[:, 0], data[:, index]
+    time = data[:, 0]
+
+    def level(name, when):
+        _, values = column(path, name, (names, data))
+        return int(np.interp(when, time, values) > values.max() / 2)
+
+    def word(prefix, width, when):
+        return sum(level(f"{prefix}{bit}", when) << bit for bit in range(width))
+
+    _, intrst = column(path, "intrst", (names, data))
+    records = []
+    for rise, _ in high_intervals(time, intrst)[1:]:
+        when = rise + TCLK / 2
+        if when < time[-1] and level("valid", when):
+            records.append((rise, word("code", 16, when), word("count", 20, when)))
+    return records
+
+
+def column(path, name, table=None):
+    names, data = table or conversions.read_wrdata(path)
+    found = [index for index, vector in enumerate(names)
+             if conversions.signal_name(vector) == name]
+    assert len(found) == 1, f"{len(found)} columns named {name}"
+    return data[:, 0], data[:, found[0]]
 
 
 def assert_intervals(measured, expected):
@@ -164,41 +237,52 @@ def assert_intervals(measured, expected):
 def test_schedule_known_answers():
     names = [name for name, _, _, _ in SCHEDULE.expected]
     counts = {name: count for name, _, count, _ in SCHEDULE.expected}
-    assert names == ["ones", "zeros", "+0.4", "-0.6", "+0.4"]
+    assert names == ["ones", "zeros", "+0.4", "-0.6", "+0.4", "pair", "+0.4 at 512",
+                     "+0.4 at 512"]
     assert counts["ones"] == 32640
     assert counts["zeros"] == 0
     assert counts["+0.4"] == 21542
+    assert PAIR.code == 5734 and LONG.code == 22938
 
 
 def test_codes_and_counts(run):
-    records = conversions.read_conversions(run)
-    measured = [(record.code, record.count) for record in records]
+    measured = [(code, count) for _, code, count in records_of(run)]
     expected = [(code, count) for _, _, count, code in SCHEDULE.expected]
     assert measured == expected
 
 
-def test_results_appear_at_decision_255(run):
-    records = conversions.read_conversions(run)
-    for record, (_, edge, _, _) in zip(records, SCHEDULE.expected):
-        assert record.time == pytest.approx(edge_time(edge) + LATENCY, abs=TOLERANCE)
+def test_results_appear_at_the_last_decision(run):
+    records = records_of(run)
+    assert len(records) == len(SCHEDULE.expected)
+    for (time, _, _), (_, edge, _, _) in zip(records, SCHEDULE.expected):
+        assert time == pytest.approx(edge_time(edge) + LATENCY, abs=TOLERANCE)
 
 
-def test_code_at_plus_0v4(run):
+def test_default_mode_records_through_the_conversion_reader(run):
+    # the first four end where the mode pins still read osr = 01, chop = 0
     records = conversions.read_conversions(run)
+    assert [(record.code, record.count) for record in records[:4]] == [
+        (code, count) for _, _, count, code in SCHEDULE.expected[:4]]
     assert records[2].code == 11469
     assert records[2].exact == pytest.approx(11468.55, abs=0.01)
+    for record in records[:4]:
+        assert record.code == ideal.code(record.count)
 
 
 def test_intrst_one_cycle_per_conversion(run):
     time, values = column(run, "intrst")
-    first_reset, second_reset = SCHEDULE.resets
+    (second_start, second_release), = SCHEDULE.resets[1:]
+    (pd_start, pd_release), = SCHEDULE.powers
 
-    expected = [(0.0, edge_time(4) + LATENCY)]
-    for _, edge, _, _ in SCHEDULE.expected:
-        expected.append((edge_time(edge) + LATENCY, edge_time(edge + 1) + LATENCY))
-    second = (second_reset[0] + EDGE_TIME / 2 + LATENCY,
-              edge_time(len(STREAMS) * 256 + 4 + CUT_DECISIONS + RESET_EDGES) + LATENCY)
-    expected.insert(len(STREAMS) + 1, second)
+    # high from time zero and from each reset to the edge that takes decision 0
+    release_edge = len(STREAMS) * 256 + 4 + CUT_DECISIONS + RESET_EDGES
+    wake_edge = SCHEDULE.ends[-2] + 1 + PD_DECISIONS + PD_EDGES + WAKE_EDGES
+    expected = [(0.0, edge_time(4) + LATENCY),
+                (second_start + EDGE_TIME / 2 + LATENCY, edge_time(release_edge) + LATENCY),
+                (pd_start + EDGE_TIME / 2 + LATENCY, edge_time(wake_edge) + LATENCY)]
+    expected += [(edge_time(edge) + LATENCY, edge_time(edge + 1) + LATENCY)
+                 for edge in SCHEDULE.ends]
+    expected.sort()
 
     measured = high_intervals(time, values)
     # the first pulse starts when d_cosim first evaluates, within a nanosecond or two
@@ -207,18 +291,21 @@ def test_intrst_one_cycle_per_conversion(run):
     assert_intervals(measured, expected)
 
 
-def test_valid_rises_after_first_whole_conversion(run):
+def test_valid_falls_with_reset_pd_and_the_first_of_a_pair(run):
     time, values = column(run, "valid")
-    second_reset = SCHEDULE.resets[1]
-    first_end = SCHEDULE.expected[0][1]
-    final_end = SCHEDULE.expected[-1][1]
-    expected = [(edge_time(first_end) + LATENCY, second_reset[0] + EDGE_TIME / 2 + LATENCY),
-                (edge_time(final_end) + LATENCY, np.inf)]
+    second_start = SCHEDULE.resets[1][0]
+    pd_start = SCHEDULE.powers[0][0]
+    ends = [edge for _, edge, _, _ in SCHEDULE.expected]
+    first_of_pair = SCHEDULE.swaps[0]
+    expected = [(edge_time(ends[0]) + LATENCY, second_start + EDGE_TIME / 2 + LATENCY),
+                (edge_time(ends[4]) + LATENCY, edge_time(first_of_pair) + LATENCY),
+                (edge_time(ends[5]) + LATENCY, pd_start + EDGE_TIME / 2 + LATENCY),
+                (edge_time(ends[7]) + LATENCY, np.inf)]
     assert_intervals(high_intervals(time, values), expected)
 
 
-def test_ideal_model_matches_records(run):
-    records = conversions.read_conversions(run)
-    for record in records:
-        assert record.code == ideal.code(record.count)
-        assert record.exact == pytest.approx(float(ideal.exact_value(record.count)))
+def test_swap_high_for_the_second_of_the_pair(run):
+    time, values = column(run, "swap")
+    first, second = SCHEDULE.swaps
+    expected = [(edge_time(first) + LATENCY, edge_time(second) + LATENCY)]
+    assert_intervals(high_intervals(time, values), expected)

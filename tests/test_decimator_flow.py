@@ -136,7 +136,7 @@ def test_replay_that_differs_from_the_record_fails(counts):
 
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("replay done\n", ""),
-    lambda text: text + "replay unknown 0 1 xxxxxxxxxxxxxx 000000000000000\n",
+    lambda text: text + "replay unknown 0 1 0 xxxxxxxxxxxxxxxx 00000000000000000000\n",
 ])
 def test_unfinished_or_unknown_replay_fails(edit):
     with pytest.raises(FlowError):

@@ -348,3 +348,106 @@ def test_staircase_rises_then_falls():
     assert np.all(np.diff(levels[blocks.STAIR_SETTLE:top + 1]) > 0)
     assert np.all(np.diff(levels[top:]) < 0)
     assert levels[top] == pytest.approx(-levels[blocks.STAIR_SETTLE])
+
+
+# ------------------------------------------------------------------------------
+# Modes
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("cycles", [128, 512, 1024])
+def test_ideal_parameters_reproduce_ideal_loop_at_every_ratio(cycles):
+    inputs = np.linspace(-0.8, 0.8, 33)
+    expected = [loop.ideal.convert(u, cycles=cycles).code for u in inputs]
+    assert list(loop.codes(inputs, loop.ideal_parameters(), cycles=cycles)) == expected
+
+
+def test_ideal_pair_matches_ideal_pair():
+    inputs = np.array([-0.6, 0.0, 0.4, 0.75])
+    expected = [loop.ideal.convert_pair(u).code for u in inputs]
+    assert list(loop.codes(inputs, loop.ideal_parameters(), pair=True)) == expected
+    assert loop.ideal.convert_pair(0.4).code == 11469
+
+
+def test_offset_moves_the_code_by_its_input_referred_share():
+    # Cs1 and the zero unit (5 units) carry the offset, Cin (4 units) the
+    # input, so 1 mV reads as 1.25 mV, 10.24 LSB
+    params = loop.ideal_parameters()
+    inputs = np.linspace(-0.8, 0.8, 161)
+    clean = loop.sweep(inputs, params).exact
+    moved = loop.sweep(inputs, loop.with_offset(params, 1e-3)).exact
+    assert np.mean(moved - clean) == pytest.approx(10.24, abs=0.3)
+    lower = loop.sweep(inputs, loop.with_offset(params, -2e-3)).exact
+    assert np.mean(lower - clean) == pytest.approx(-20.48, abs=0.5)
+
+
+def test_pair_cancels_the_offset_at_zero_and_nearly_elsewhere():
+    params = loop.with_offset(loop.ideal_parameters(), 3e-3)
+    zero = loop.sweep(np.array([0.0]), params, pair=True)
+    assert zero.codes[0] == 8192
+    inputs = np.linspace(-0.8, 0.8, 161)
+    clean = loop.sweep(inputs, loop.ideal_parameters(), pair=True).exact
+    moved = loop.sweep(inputs, params, pair=True).exact
+    assert abs(np.mean(moved - clean)) < 0.1
+    single = loop.sweep(inputs, params).exact - loop.sweep(inputs, loop.ideal_parameters()).exact
+    assert np.mean(single) == pytest.approx(30.7, abs=1.0)
+
+
+def test_decimation_weights_of_a_long_conversion():
+    params = loop.ideal_parameters()
+    first = noise.weights_first(params, 1024) * params.a1 * params.g
+    assert first.size == 1024 and first[-1] == 0.0
+    assert np.sum(first) == pytest.approx(1.0)
+    # white noise falls as M^-3/2 for the first integrator's CoI2 weights
+    short = noise.weights_first(params) * params.a1 * params.g
+    assert np.sum(first ** 2) / np.sum(short ** 2) == pytest.approx(0.25, rel=0.01)
+
+
+def test_pair_weights_halve_white_power_and_cancel_a_constant():
+    params = loop.ideal_parameters()
+    single = noise.weights_first(params)
+    pair = noise.weights_first(params, pair=True)
+    assert pair.size == 2 * single.size
+    assert noise.white(1.0, pair) == pytest.approx(noise.white(1.0, single) / np.sqrt(2))
+    assert np.sum(pair) == pytest.approx(0.0, abs=1e-18)
+    assert np.sum(single) > 0
+
+
+def test_pair_suppresses_slow_noise_more_than_white():
+    # a 1/f density: the pair keeps far less than 1/sqrt(2) of it
+    params = loop.ideal_parameters()
+    period = 151.5e-9
+    frequency = np.geomspace(1.0, 1e7, 71)
+    density = 1e-6 / np.sqrt(frequency)
+    single = noise.coloured(frequency, density, noise.weights_first(params), period, 1.0, 0.5 / period)
+    pair = noise.coloured(frequency, density, noise.weights_first(params, pair=True), period,
+                          1.0, 0.5 / period)
+    assert pair < 0.6 * single
+
+
+def test_quiet_comparator_adds_no_noise_to_a_pair_or_a_short_conversion():
+    params = loop.ideal_parameters()
+    inputs = np.linspace(-0.5, 0.5, 5)
+    assert noise.comparator(params, 0.0, inputs, 2, 1, pair=True) == 0.0
+    assert noise.comparator(params, 0.0, inputs, 2, 1, cycles=128) == 0.0
+
+
+def _strongarm_logs(monkeypatch, tmp_path, integration, density):
+    logs = {"strongarm_time.sp": f"integration_s = {integration}\n",
+            "strongarm_noise.sp": f"input_density = {density}\n"}
+    monkeypatch.setattr(blocks, "_run", lambda path: logs[path.name])
+    return blocks.strongarm("header.spice", "cells.spice", tmp_path)
+
+
+def test_strongarm_noise_over_its_window(monkeypatch, tmp_path):
+    # 10 nV/rtHz over 100 ps: sqrt(1e-16 / 2e-10) = 707 uV
+    result = _strongarm_logs(monkeypatch, tmp_path, "1e-10", "1e-8")
+    assert result["sigma"] == pytest.approx(707.1e-6, rel=1e-3)
+    longer = _strongarm_logs(monkeypatch, tmp_path, "4e-10", "1e-8")
+    assert longer["sigma"] == pytest.approx(353.6e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("integration, density", [("", "1e-8"), ("1e-10", "x"),
+                                                  ("-1e-10", "1e-8"), ("1e-10", "0")])
+def test_strongarm_noise_fails_on_a_missing_or_garbled_figure(monkeypatch, tmp_path,
+                                                              integration, density):
+    with pytest.raises(blocks.BlockError):
+        _strongarm_logs(monkeypatch, tmp_path, integration, density)

@@ -64,6 +64,22 @@ def test_config_with_two_init_lines_fails():
         xtrtol_compare.without_setting(CONFIG + 'init = ["set xtrtol=7"]\n')
 
 
+def test_setting_replaced_in_the_init_line():
+    text = xtrtol_compare.without_setting(CONFIG, '"set xtrtol=7"', '"set xtrtol=3"')
+    assert 'init = ["set num_threads=1", "set xtrtol=3"]\n' in text
+    with pytest.raises(CompareError):
+        xtrtol_compare.without_setting(CONFIG, '"set conversion_step=10n"', '"set conversion_step=2n"')
+
+
+def test_project_configuration_holds_the_conversion_step_once():
+    text = (ROOT / "signoff" / "gibis.toml").read_text()
+    init = xtrtol_compare.INIT_LINE.search(text).group("items")
+    steps = [item.strip() for item in init.split(",") if "conversion_step" in item]
+    assert len(steps) == 1
+    other = xtrtol_compare.without_setting(text, steps[0], '"set conversion_step=5n"')
+    assert '"set conversion_step=5n"' in other and steps[0] not in other
+
+
 def test_project_configuration_holds_the_setting_once():
     text = xtrtol_compare.without_setting((ROOT / "signoff" / "gibis.toml").read_text())
     assert "set xtrtol" not in text.split("init =")[1].splitlines()[0]

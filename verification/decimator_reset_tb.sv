@@ -17,15 +17,21 @@ module decimator_reset_tb;
     logic        async_rst_n   = 1'b1;
     logic        clocked_intrst, async_intrst;
     logic        clocked_valid,  async_valid;
-    logic [13:0] clocked_code,   async_code;
-    logic [14:0] clocked_count,  async_count;
+    logic        clocked_swap,   async_swap;
+    logic [15:0] clocked_code,   async_code;
+    logic [19:0] clocked_count,  async_count;
 
+    // default mode pins, as the converter's benches tie them
     gibis_decimator clocked (
         .dclk     (dclk),
         .rst_n    (clocked_rst_n),
+        .pd       (1'b0),
+        .osr      (2'b01),
+        .chop     (1'b0),
         .decision (decision),
         .intrst   (clocked_intrst),
         .valid    (clocked_valid),
+        .swap     (clocked_swap),
         .code     (clocked_code),
         .count    (clocked_count)
     );
@@ -33,9 +39,13 @@ module decimator_reset_tb;
     gibis_decimator asynchronous (
         .dclk     (dclk),
         .rst_n    (async_rst_n),
+        .pd       (1'b0),
+        .osr      (2'b01),
+        .chop     (1'b0),
         .decision (decision),
         .intrst   (async_intrst),
         .valid    (async_valid),
+        .swap     (async_swap),
         .code     (async_code),
         .count    (async_count)
     );
@@ -46,36 +56,36 @@ module decimator_reset_tb;
     // ------------------------------------------------------------------------
     // Unknown bits
     // ------------------------------------------------------------------------
-    function automatic int unknown_bits(input logic [30:0] value);
+    function automatic int unknown_bits(input logic [38:0] value);
         int total = 0;
-        for (int i = 0; i < 31; i++)
+        for (int i = 0; i < 39; i++)
             if (value[i] !== 1'b0 && value[i] !== 1'b1)
                 total++;
         return total;
     endfunction
 
-    // Before its first dclk edge the clocked copy is held to intrst and valid
-    // only, which the analog uses from power-up.
+    // Before its first dclk edge the clocked copy is held to intrst, valid and
+    // swap only, which the analog uses from power-up.
     task automatic sample(input string copy, input int cycle, input logic whole,
-                          input logic intrst, input logic valid,
-                          input logic [13:0] code, input logic [14:0] count);
-        logic [30:0] value;
+                          input logic intrst, input logic valid, input logic swap,
+                          input logic [15:0] code, input logic [19:0] count);
+        logic [38:0] value;
         int          found;
 
-        value = whole ? {intrst, valid, code, count} : {intrst, valid, 29'd0};
+        value = whole ? {intrst, valid, swap, code, count} : {intrst, valid, swap, 36'd0};
         found = unknown_bits(value);
         samples++;
         if (found != 0) begin
             unknowns += found;
-            $display("unknown %s cycle %0d at %0t: intrst %b valid %b code %b count %b",
-                     copy, cycle, $time, intrst, valid, code, count);
+            $display("unknown %s cycle %0d at %0t: intrst %b valid %b swap %b code %b count %b",
+                     copy, cycle, $time, intrst, valid, swap, code, count);
         end
     endtask
 
     task automatic sample_both(input int cycle);
-        sample("clocked", cycle, cycle > 0, clocked_intrst, clocked_valid,
+        sample("clocked", cycle, cycle > 0, clocked_intrst, clocked_valid, clocked_swap,
                clocked_code, clocked_count);
-        sample("asynchronous", cycle, 1'b1, async_intrst, async_valid,
+        sample("asynchronous", cycle, 1'b1, async_intrst, async_valid, async_swap,
                async_code, async_count);
     endtask
 

@@ -79,3 +79,49 @@ MOVED = {21542: 21543, 8486: 8485}
 events4 = [(when, dict(change, count=MOVED[change["count"]]) if change.get("count") in MOVED
             else change) for when, change in EVENTS]
 open(HERE / "wrdata_two_conversions_moved.txt", "w").write(text(NAMES, rows(events4)))
+
+# mode cases: the mode pins and the full code and count widths
+MODE_NAMES = (["time", "v(xadc.intrst)", "v(xadc.valid)", "v(osr1)", "v(osr0)", "v(chop)"]
+              + [f"v(xadc.code{b})" for b in range(15, -1, -1)]
+              + [f"v(xadc.count{b})" for b in range(19, -1, -1)])
+
+def mode_rows(pins, events, stop):
+    def mode_values(s):
+        v = [1.8 * s["intrst"], 1.8 * s["valid"]] + [1.8 * level for level in pins]
+        v += [1.8 * ((s["code"] >> b) & 1) for b in range(15, -1, -1)]
+        v += [1.8 * ((s["count"] >> b) & 1) for b in range(19, -1, -1)]
+        return v
+    s = {"intrst": 1, "valid": 0, "code": 0, "count": 0}
+    out = [[0.0] + mode_values(s)]
+    for when, change in events:
+        out.append([when] + mode_values(s))
+        s = dict(s, **change)
+        out.append([when + 1e-9] + mode_values(s))
+    out.append([stop] + mode_values(s))
+    return out
+
+# offset-cancelling pair at M = 256: B_A 21542 and B_B 11098 give count 43084
+# and code 11469; valid stays low through the first conversion of each pair
+RELEASE = 10.0e-6
+PAIR_EDGES = [RELEASE + n * 256 * TCLK for n in (1, 2, 3)]
+pair_events = [(RELEASE, {"intrst": 0}),
+               (PAIR_EDGES[0], {"intrst": 1}), (PAIR_EDGES[0] + TCLK, {"intrst": 0}),
+               (PAIR_EDGES[1], {"intrst": 1, "valid": 1, "code": 11469, "count": 43084}),
+               (PAIR_EDGES[1] + TCLK, {"intrst": 0}),
+               (PAIR_EDGES[2], {"intrst": 1, "valid": 0}), (PAIR_EDGES[2] + TCLK, {"intrst": 0})]
+pair = mode_rows((0, 1, 1), pair_events, PAIR_EDGES[2] + 2 * TCLK)
+open(HERE / "wrdata_pair.txt", "w").write(text(MODE_NAMES, pair))
+
+# the pair without count15, which a pair's count can set
+drop = MODE_NAMES.index("v(xadc.count15)")
+open(HERE / "wrdata_pair_missing_count15.txt", "w").write(
+    text([n for i, n in enumerate(MODE_NAMES) if i != drop],
+         [[v for i, v in enumerate(r) if i != drop] for r in pair]))
+
+# one conversion at M = 128: B 5364, code 5734
+EDGE128 = RELEASE + 128 * TCLK
+events128 = [(RELEASE, {"intrst": 0}),
+             (EDGE128, {"intrst": 1, "valid": 1, "code": 5734, "count": 5364}),
+             (EDGE128 + TCLK, {"intrst": 0})]
+open(HERE / "wrdata_osr128.txt", "w").write(
+    text(MODE_NAMES, mode_rows((0, 0, 0), events128, EDGE128 + 2 * TCLK)))

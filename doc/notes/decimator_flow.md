@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-gibis_decimator (with gibis_sequencer) goes through the stock OpenROAD flow on
+gibis_decimator (with gibis_sequencer and gibis_scaler) goes through the stock OpenROAD flow on
 sky130hd with the settings in flow/config.mk and the constraints in
 flow/constraint.sdc. scripts/decimator_flow.py runs the flow in a work folder
 of its own (under $SIGNOFF_DIR when signoff starts it), then times the final
@@ -27,9 +27,9 @@ The clock is dclk at 151.5 ns. The budgets of the ports are listed below.
 | Port | Budget | Reason |
 |---|---|---|
 | decision | arrives 4.5 ns before the dclk edge, holds 0.4 of a period after it | the bit latch settles inside the non-overlap gap, and dclk rises only a few ns later inside phi2d |
-| rst_n | 0.4 to 0.6 of a period after the edge | it rises with clk, about half a period after dclk |
+| rst_n, pd, osr, chop | 0.4 to 0.6 of a period after the edge | rst_n rises with clk, about half a period after dclk, and the other pins are held for many periods |
 | outputs | settled 0.45 of a period after the edge | intrst must be settled before the next phi1 |
-| rst_n to outputs | not timed | its rise changes no output, its fall is an asynchronous reset |
+| rst_n and pd to outputs | not timed | their release changes no output, their assertion is an asynchronous reset |
 
 The decision lead was measured in the bit stream run (section 3), whose
 closest edge gave 5.08 ns at tt with gibis_int1 extracted and the other cells
@@ -53,21 +53,30 @@ The netlist must return the recorded B and code for each of them.
 
 ## 4. Results
 
-The figures below were made by `signoff sim build/flow/scratch.toml
-decimator_flow` (a scratch configuration that includes signoff/gibis.toml and
-adds the bench), on commit a7e592d with the flow files not yet committed. The
-slack and power are those of the routed netlist with the flow's own extracted
-wiring parasitics (6_final.spef). The power uses the bit stream of the transistor run at tt (gibis_int1 extracted,
-the other cells on their schematic), B 21542 and code 11469 in both
+The figures below were made by `signoff sim signoff/gibis.toml decimator_flow
+--corner tt` on the logic with the four mode pins (95 flip-flops, 1836 cells
+after synthesis), beside those of the logic without them. The slack and power
+are those of the routed netlist with the flow's own extracted wiring
+parasitics (6_final.spef). The replay drives osr = 01, chop = 0 and pd = 0,
+and the power uses the bit stream of the transistor run at tt (gibis_int1
+extracted, the other cells on their schematic), B 21542 and code 11469 in both
 conversions.
 
-| Figure | Result |
-|---|---|
-| Setup slack, slow / fast | 0.254 ns / 2.990 ns |
-| Hold slack, slow / fast | 0.876 ns / 0.282 ns |
-| Routing DRC, antenna nets, unrouted nets | 0, 0, 0 |
-| Power at tt, conversion activity | 33.9 uW |
-| Wall time, tool CPU time | 147 s, 216 s |
+| Figure | With mode pins | Without |
+|---|---|---|
+| Setup slack, slow / fast | 2.401 ns / 3.797 ns | 0.254 ns / 2.990 ns |
+| Hold slack, slow / fast | 0.914 ns / 0.288 ns | 0.876 ns / 0.282 ns |
+| Routing DRC, antenna nets, unrouted nets | 0, 0, 0 | 0, 0, 0 |
+| Power at tt, conversion activity | 57.7 uW | 33.9 uW |
+| Wall time, tool CPU time | 416 s, 672 s | 147 s, 216 s |
+
+The setup slack grew because the decision now passes only the 10-bit
+incrementer of accumulator1 (note on the decimator). The power rose with the
+number of flip-flops, whose clock pins take most of it (sequential 27.3 uW,
+clock tree 22.3 uW, combinational 8.1 uW). The mode, pair and result registers
+load once per conversion, so clock gating would remove most of the increase.
+The run with mode pins shared the machine with other simulations, so its
+times are longer than the tools alone need.
 
 ## 5. Failures and fixes
 
@@ -75,3 +84,4 @@ conversions.
 |---|---|---|
 | Setup slack -23.7 ns from rst_n to valid | rst_n drives intrst and valid through a gate, so its input budget and the output budget were added | The path is not timed, because the rise of rst_n changes no output |
 | Setup slack -0.24 ns from decision at the slow corner with a 4 ns budget | The 5 % derate was added after the flow had repaired to zero slack | Budget set from the measured lead (4.5 ns), and the flow repairs to a 0.5 ns setup margin |
+| The replay reported unknown outputs with every bit known | Icarus 13 returns 1 from `$isunknown` for a concatenation wider than 32 bits | The outputs are reduced with XOR and compared with 1'bx (note on the decimator modes) |
