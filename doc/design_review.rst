@@ -239,3 +239,149 @@ the fix taken into the design, and the test or run that covers it.
        recorded in the README (section 2.8): 25 min 36 s on 8 cores on a
        clean clone of commit 903a7a1, with 9393 s of ngspice CPU time in the
        conversion runs (note on CI time).
+
+4. Review of the completed specification
+========================================
+
+The landing that completed the specification was reviewed by reading it, by
+rerunning its CI on a clean clone, by eleven conversions at inputs and
+corners the project never used, and by an operating point of every bias
+device at the four corners. Each finding below gives the case, its severity,
+the fix taken into the design, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR23
+     - The op bench checked the OTA devices only. The PMOS cascode XMPN2 of
+       the vcn leg in gibis_bias kept 7.3 mV of saturation margin at ss_hot,
+       so the leg's current, and vcn, followed vdd.
+     - Serious for margin
+     - XMPN2 is removed and the vcn diode is fed by one load replica, which
+       keeps its margin at every corner (note on the vcn leg margin). The op
+       bench's margin loop covers every device of gibis_bias and prints the
+       worst one.
+     - op at every corner in CI (row op_margin, bias figure bias_margin_mv)
+       and at the six crossings of ``make crossings``: every bias device
+       keeps 103 mV (ss_cold) to 152 mV, the worst being the load replica
+       XMPR1, or XMPB1 at ff_hot (op runs of the crossings on the tree of
+       commit 030a7b0).
+   * - DR24
+     - The startup bench compared each output common mode with its own final
+       value, so a common mode stuck a few mV off vcmo would pass.
+     - Minor
+     - Each common mode is measured against vcmo and must stay within 5 mV
+       of it to the end of the run (note on the startup reference).
+     - startup at every corner in CI.
+   * - DR25
+     - The decimator's constraint gave the decision 4.5 ns on the strength
+       of the lead measured at tt. At ff_hot only the slack of the fast
+       corner covered it.
+     - Minor
+     - The comparator bench prints decision_lead_ns, and row decision_lead
+       holds it to 4.5 ns or more. flow/constraint.sdc states the smallest
+       lead, 5.23 ns at ff_hot, and its margin of 0.73 ns.
+     - comparator at every corner and decimator_flow in CI.
+   * - DR26
+     - The noise estimate left out the StrongARM's own input noise, so it
+       was not an upper bound.
+     - Minor
+     - The model takes the StrongARM's input-referred density in its
+       integration phase from .noise and its integration time from a
+       transient (benches/model/strongarm_noise.sp and strongarm_time.sp),
+       and adds sqrt(density^2 / (2 T)) to the kT/C at the quantizer, both
+       referred through the adder and the loop.
+     - model at every corner in CI (figures strongarm_noise_uv and
+       noise_comparator_uv, row noise).
+   * - DR27
+     - The documents placed +0.4 V 0.45 LSB from a rounding boundary. It lies
+       0.05 LSB above one (exact 11468.55), so one count of B moves the code.
+     - Minor
+     - The statement is corrected, and supply and ripple print shift_counts
+       beside shift_lsb.
+     - Rows supply_shift_counts, ripple_shift_counts and their mismatch
+       rows (6 counts or fewer, the 4 LSB of the specification) in CI.
+
+5. Review of the modes plan
+===========================
+
+Section 10 of the plan (three modes and the drawn macro) was reviewed once by
+reading and hand calculation. Each finding below gives the case, its
+severity, the fix taken into the design, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR28
+     - A noise budget of 0.6 of the M = 256 figure at M = 512 could not be
+       met, because OTA1 flicker barely falls with M.
+     - Serious
+     - Budget 0.85 of the M = 256 figure, with flicker named as the floor.
+     - Row noise_ratio_m512 of the model at every corner in CI.
+   * - DR29
+     - After pd fell, the first counted conversion ran while the bias and
+       the common modes recovered, and with pd falling while clk was low no
+       phi1 overlapped intrst.
+     - Serious
+     - The sequencer holds intrst high and valid low for 66 dclk cycles after
+       pd falls.
+     - decimator_bench (pd with its hold) and powerdown at every corner in
+       CI; ``make wakeup`` at ss_cold (README, section 2.9). The wake-up
+       time at ss_cold, 10.64 us against 10 us, stays on the pending list
+       (note on power-down).
+   * - DR30
+     - Wider accumulators in the decision path would have taken the setup
+       slack of the default mode below zero at the slow corner.
+     - Serious
+     - acc1 takes the decision, acc2 adds the registered acc1, and the last
+       count is acc2 + acc1.
+     - decimator_bench and decimator_flow in CI.
+   * - DR31
+     - Exchanging the input at sw1 alone fed +gu forward while the
+       integrator saw -gu.
+     - Minor
+     - A cross pair beside the straight pair in gibis_sw1 and in
+       gibis_adder, gated with phi1d or phi1 and swap, with equal loads on
+       both halves (note on the input exchange).
+     - swap at every corner and the pair at +0.4 V (pair_conversion) in CI;
+       the model's peak states of the pair (peak_x1_v_pair, peak_x2_v_pair).
+   * - DR32
+     - In pd the bench's 10 uA still entered ibias, the vcmo divider drew
+       current between the reference pins, and a running clk toggled the
+       clock generator's input.
+     - Minor
+     - The powerdown row judges vdd current alone, with the ibias and
+       reference-pin currents printed beside it, and clk passes a NOR with
+       pd at the clock generator's input.
+     - powerdown at every corner in CI (rows powerdown_current and
+       powerdown_clock_rest).
+   * - DR33
+     - An osr change mid-conversion let the count run past its width and
+       still mark the code valid.
+     - Minor
+     - osr and chop are latched at a conversion boundary, and a pair
+       restarts at its first conversion.
+     - decimator_bench (osr and chop changed mid-conversion) in CI.
+   * - DR34
+     - Straps between the drawn blocks are in no leaf's netlist.
+     - Serious for the macro
+     - The assembled modulator is extracted whole, with a supply pair on it.
+     - Not yet covered: it belongs to the drawing of every block.
+   * - DR35
+     - gibis_adder's capacitors are single plates, which a unit array would
+       miss by 10 %.
+     - Minor
+     - Unit capacitors before the adder is drawn.
+     - Not yet covered: it belongs to the drawing of every block.

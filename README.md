@@ -32,14 +32,53 @@ The block diagram below shows the converter.
                +---------------- [gibis_comparator] <-- strobe, phi2
                                         | bit
  clk --> [gibis_clockgen] --> phases    v
-                              dclk --> [decimator, d_cosim] --> code[13:0], valid
+                              dclk --> [decimator, d_cosim] --> code[15:0], valid
  rst_n -------------------------------------^         | intrst
                                                      v (transistor buffer, gated with phi1)
                                               integrator reset
 ```
 
 The code is round(B x 160/255) - 2048 limited to 0..16383, where B is the double
-sum of the first 255 decisions of a conversion. Code 8192 is 0 V.
+sum of the first 255 decisions of a conversion. Code 8192 is 0 V. At +0.4 V
+the exact value B x 160/255 - 2048 is 11468.55, 0.05 LSB above a rounding
+boundary, so one count less of B moves the code by one LSB. Every conversion
+bench prints the shift in counts of B beside the code shift.
+
+### 1.1 Modes
+
+Three mode pins of gibis_adc change how a code is formed. With osr = 01,
+chop = 0 and pd = 0 the converter is the one described above, and every
+specification bench drives these defaults. osr and chop are latched at a
+conversion boundary, and a change of either restarts an offset-cancelling
+pair at its first conversion, so no code mixes two modes.
+
+| Pin | Value | Effect |
+|---|---|---|
+| osr[1:0] | 00, 01, 10, 11 | M = 128, 256, 512, 1024 cycles a conversion (51.6, 25.8, 12.9, 6.4 kS/s) |
+| chop | 1 | Each code from two conversions, the second with vin_p and vin_n exchanged on every path that carries the input (half the rate) |
+| pd | 1 | Power-down: bias lines at their rails, every OTA tail and the comparator stopped, clk gated at the clock generator's input, decimator held in reset |
+
+For M cycles a conversion, B is the double sum of decisions 0 to M - 2 and
+Bmax = M (M - 1)/2. The code is round(160 B/(M - 1)) - 8 M, limited to
+0..64 M - 1, so its width is 13, 14, 15 and 16 bits for M = 128 to 1024, one
+LSB is 1.0 V/(32 M), and 0 V is code 32 M. M = 256 gives the code above
+exactly. An offset-cancelling pair forms count = B_A + (Bmax - B_B) from the
+registered counts of its two conversions and code round(80 count/(M - 1)) -
+8 M; valid rises once a pair. After pd falls the sequencer holds intrst high
+and valid low for 66 dclk cycles before the first counted conversion.
+
+The exchange cancels what the input swap does not reverse. With x1, x2 and y
+the loop's states and quantizer input, a pair computes u from B(u + d) and
+B(-u + d), where d is OTA1's input offset referred to the input (1.25 times
+the offset, since the zero unit of Cs1 carries it too) and the comparator's
+offset referred to y. For a loop whose transfer is odd about zero,
+B(-u + d) = Bmax - B(u - d), so count = B(u + d) + B(u - d): the offset
+cancels to first order, exactly at 0 V, and what remains is the curvature of
+the transfer over 2 d (well under one LSB for a few mV). Gain error,
+reference error and the loop's quantization error are the same in both
+conversions and do not cancel. Noise slower than a conversion cancels like
+an offset, and white noise falls by sqrt(2) because the pair averages two
+conversions.
 
 ## 2. Results
 

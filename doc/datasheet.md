@@ -34,7 +34,7 @@ The block diagram shows the converter.
                +---------------- [gibis_comparator] <-- strobe, phi2
                                         | bit
  clk --> [gibis_clockgen] --> phases    v
-                              dclk --> [gibis_decimator] --> code[13:0], valid
+                              dclk --> [gibis_decimator] --> code[15:0], valid
  rst_n -------------------------------------^         | intrst
                                                      v
                                               integrator reset
@@ -67,8 +67,33 @@ The converter macro is gibis_adc. Its pins are listed in the table below.
 | ibias | analog in | 10 uA bias current into the pin |
 | clk | digital in | 6.6 MHz sampling clock, phi1 while high |
 | rst_n | digital in | Reset, low active |
-| code[13:0] | digital out | Conversion result |
-| valid | digital out | High once the first whole conversion after reset is done |
+| osr[1:0] | digital in | Oversampling ratio, M = 128 << osr (01 for M = 256) |
+| chop | digital in | Offset cancelling, each code from a pair of conversions |
+| pd | digital in | Power-down, high active |
+| code[15:0] | digital out | Conversion result, 13 to 16 bits wide with M (14 bits at M = 256) |
+| valid | digital out | High once the first whole conversion (or pair) after reset or power-down is done |
+
+The modes are set by the pins as the following table shows. osr and chop are
+latched at a conversion boundary, and a change of either restarts an
+offset-cancelling pair at its first conversion.
+
+| osr | chop | Conversion | Code width | LSB | Code at 0 V | Rate |
+|---|---|---|---|---|---|---|
+| 00 | 0 | 128 cycles | 13 bits | 244.1 uV | 4096 | 51.6 kS/s |
+| 01 | 0 | 256 cycles | 14 bits | 122.1 uV | 8192 | 25.8 kS/s |
+| 10 | 0 | 512 cycles | 15 bits | 61.0 uV | 16384 | 12.9 kS/s |
+| 11 | 0 | 1024 cycles | 16 bits | 30.5 uV | 32768 | 6.4 kS/s |
+| any | 1 | two conversions of the ratio above | as above | as above | as above | half of the above |
+
+For M cycles a conversion the code is round(160 B/(M - 1)) - 8 M, limited to
+0 to 64 M - 1, where B is the double sum of decisions 0 to M - 2. A pair
+forms count = B_A + (M (M - 1)/2 - B_B) from its two conversions, the second
+with the input exchanged, and the code round(80 count/(M - 1)) - 8 M. With
+pd high the vdd current falls below a microampere, the bench's 10 uA still
+enters ibias and about 2 uA flows in the vcmo divider between the reference
+sense pins. After pd falls the decimator holds the integrators in reset for
+66 cycles (10 us), so the first code follows one conversion later (48.8 us at
+M = 256, 87.6 us for a pair).
 
 ## 3. Operating conditions
 

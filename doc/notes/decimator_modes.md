@@ -10,4 +10,4 @@ The replay now reduces the outputs with XOR and compares the result with 1'bx, w
 
 The cosimulation smoke test reads its records with scripts/conversions.py, which takes the mode from the osr and chop pins half a cycle after the rise of intrst. The pins that a conversion boundary takes are those of the next conversion, so the last conversion at M = 256 before a change to a pair at M = 128 was read with 13 code bits and 14 count bits. It gave code 3277 and count 5158 in place of 11469 and 21542, the same numbers with their top bits cut off.
 
-The smoke test now reads all 16 code bits and 20 count bits at each record for its own checks. It reads through scripts/conversions.py only the records of the default mode, which end where the pins still read osr = 01 and chop = 0.
+The smoke test now reads all 16 code bits and 20 count bits at each record for its own checks. scripts/conversions.py now takes the mode from the pins half a cycle before the rise of intrst, in the conversion that ended, so a record just before a mode change is read with its own widths.

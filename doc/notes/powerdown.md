@@ -66,3 +66,23 @@ time at ss_cold (10.79 us with the 2.6 um late stage). With the pull-down of
 vbn left out, the vdd current in power-down at tt rose to 3.25 uA and the
 wake-up time fell to 6.25 us, so the recovery of vbn through its filter takes
 about 2.3 us of the wake-up at tt.
+
+## 4. Attempts on the wake-up time
+
+Two attempts on the 10 us wake-up at ss_cold are recorded here.
+
+| Attempt | Change | tt | ss_cold | Kept |
+|---|---|---|---|---|
+| 1 | The design above (pd pulls every gate line to its rail) | 8.52 us | 10.64 us | yes |
+| 2 | vbn's 12.8 pF bank behind an NMOS switch (10/0.5 um) that opens in pd, so the bank keeps vbn's level and hands it back when pd falls | 8.52 us | 10.64 us | no |
+
+Attempt 2 ran as `signoff sim signoff/gibis.toml powerdown --corner
+tt,ss_cold,ss_hot,ff_hot` on the tree of commit 030a7b0 with the switch added
+(every other figure within a few percent of the table above, ota1_settle and
+op met at tt and ss_hot). It changed nothing because the bench powers up in
+pd, so the bank starts empty and vbn still charges through XRF. The limit at
+ss_cold is the common mode of OTA2, which settles 3.1 mV below vcmo and so
+enters the 5 mV window late, and that is set by its switched-capacitor CMFB,
+not by the bias. The switch was taken out again, and the row stays on the
+pending list with its figure. `make wakeup` compares the first code after a
+long pd at ss_cold with the next one (README, section 2.9).
