@@ -36,6 +36,14 @@ let err2 = (v(xdut.x2_p) + v(xdut.x2_n))/2 - v(xdut.vcmo)
 * that sets the figure to the end of the run.
 let window = 5m
 let cycles = 131
+
+* each common mode less vcmo at the last sample, printed beside the figure
+let t = 10n + cycles*151.5n - 2n
+meas tran end1 find err1 at=$&t
+meas tran end2 find err2 at=$&t
+let cm1_end_mv = 1000*end1
+let cm2_end_mv = 1000*end2
+print cm1_end_mv cm2_end_mv
 let settled = -1
 let k = cycles
 while k > 0

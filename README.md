@@ -282,6 +282,9 @@ design review record in doc/). They come from the same CI run.
 | bias_reference_diode_wide (tests/faults/) | the bias reference diode of gibis_bias drawn 400 um wide in place of 40 um, so every tail runs at a tenth of its current and OTA1 no longer slews the DAC step within phi2 | row inl of the model: 6843 LSB (ff_hot) to 9987 LSB (tt), above 6 LSB at all four corners | faults check of gibis.toml (model at each corner) |
 | decimator_accumulator_short (tests/faults/) | the second accumulator sized to the 14-bit code, so B above 16383 wraps | row decimator_failures: 35844 mismatches at tt | faults check of gibis.toml (decimator_bench) |
 | layout_sum_via_missing (tests/faults/) | via1 left out of the stack that joins each summing-node trunk to its input gate bar | LVS: 33 nets in the layout against 31 in the schematic, sum_p and sum_n each lack an input gate | faults check of int1.toml (`make layout` on the patched copy) |
+| decimator_osr_decode (tests/faults/) | osr = 11 falls into the decode branch of 10, so M = 1024 ends after 512 decisions | row decimator_failures: 40448 mismatches | decimator_bench on a patched copy (faults check of gibis.toml in CI) |
+| sw1_cross_phase (tests/faults/) | the cross pair of gibis_sw1 gated with swap_b in place of swap, so it conducts beside the straight pair in the normal mode | row swap_straight_error: about 400 mV against 12 uV at all four corners | swap on a patched copy (faults check of gibis.toml in CI) |
+| bias_pd_gate_missing (tests/faults/) | the power-down pull-down of vbn left out of gibis_bias | row powerdown_current: 3.25 uA against 1 uA at tt | powerdown on a patched copy (faults check of gibis.toml in CI) |
 
 ### 2.8 CI time
 
@@ -332,11 +335,14 @@ specification's 360 uW.
 ## 3. Use
 
 Two commands serve a user. The first builds the decimator library and converts
-a DC input at the typical corner on transistors, printing the code (the input
-is set with `VIN`, default +0.4 V). The second runs the project's tests.
+a DC input at the typical corner on transistors, showing the dclk cycle that
+the transient has reached every 20 seconds and printing the mode beside the
+code (the input is set with `VIN`, default +0.4 V, the ratio with `OSR`, 0 to
+3 for M = 128 to 1024, default 1, and offset cancelling with `CHOP=1`). The
+second runs the project's tests.
 
 ```
-make convert VIN=0.4
+make convert VIN=0.4 OSR=1 CHOP=0
 make test
 ```
 
@@ -364,6 +370,9 @@ section 2.
 | `make datasheet-data` | The datasheet's tables in doc/data/ from a whole run of signoff/gibis.toml and `make overrange` |
 | `make plots` | The datasheet's plots from doc/data/ (matplotlib) |
 | `make xtrtol-compare` | The supply, ripple and transfer conversions at tt and ss_cold without `set xtrtol=7`, against the same runs with it |
+| `make step-compare` | The same conversions with the conversion decks' largest step of 2 ns, against the 10 ns of signoff/gibis.toml |
+| `make chop-mismatch` | The three mismatch samples of the supply bench converting 0 V at tt, in the normal and the offset-cancelling mode |
+| `make wakeup` | At ss_cold, the first conversion after 50 us of pd against the conversion after it |
 
 ## 4. Tools
 
@@ -387,11 +396,11 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and the levels gibis_modulator and gibis_adc |
-| rtl/ | Decimator, sequencer and cosimulation wrapper (SystemVerilog) |
+| rtl/ | Decimator, sequencer, code scaler and cosimulation wrapper (SystemVerilog) |
 | verification/ | Self-checking testbench and reset test of the decimator (SystemVerilog) |
 | flow/ | Stock-flow settings, constraints and Tcl of the decimator on sky130hd |
 | model/ | numpy model of the converter's errors and noise, and its bench |
-| benches/ | ngspice decks of the rows, `convert.sp` behind `make convert`, and the crossing corners (crossings.toml) |
+| benches/ | ngspice decks of the rows, `convert.sp` behind `make convert` and the modes bench, the crossing corners (crossings.toml) and the configurations of the mode targets |
 | layout/ | Layout script of gibis_int1 (klayout.db) and its picture |
 | scripts/ | Ideal loop, conversion reader, figures of the conversion benches, crossings, ripple sweep and xtrtol tables, CPU time summary |
 | signoff/ | Configurations (gibis.toml, int1.toml), the locked limits and the pending list |

@@ -294,8 +294,10 @@ kT/C.
 The code moves by at most one LSB when the supply steps from 1.71 V to 1.89 V
 and under a 50 mV square ripple at 1.1 MHz with 1 ns edges, at every corner
 and in every mismatch sample (table of section 5). One count of B is 0.63 LSB,
-and at +0.4 V the exact value lies 0.45 LSB from a rounding boundary, so a
-single count of B can move the code by one.
+and at +0.4 V the exact value (11468.55) lies 0.05 LSB above a rounding
+boundary, so a single count of B less moves the code by one. The supply and
+ripple benches therefore print the shift in counts of B beside the code
+shift.
 
 The ripple is a sixth of the clock, so its edges land at fixed times in the
 cycle. `make ripple-sweep` moved the ripple edge through the cycle in 12 steps
@@ -338,34 +340,51 @@ gate-level netlist, and OpenROAD reports the power at the typical Liberty
 
 ## 10. Decimator
 
-The decimator holds a 9-bit and a 15-bit accumulator, the cycle counter that
-drives the integrator reset, and the scaling by 160/255 with rounding and
-limits (49 flip-flops). Its self-checking testbench (verification/) runs
-under Icarus and Verilator and compares every cycle with the model's
-decimator over 72 whole conversions: all ones and all zeros (no wrap at full
-scale), alternating streams, bit streams of the model's loop, streams at the
-edges of the code's limits, random streams from a fixed seed, and resets held
-and released mid-conversion. A reset test in Icarus starts every register
-unknown and checks every output bit for x or z during and after reset.
+The decimator holds a 10-bit and a 19-bit accumulator, the registered first
+count of a pair, the cycle counter and wake-up hold of the sequencer with its
+mode latch, and the scaling by 160/(M - 1) or 80/(M - 1) with rounding and
+limits (95 flip-flops). The decision passes only the first accumulator's
+incrementer: acc1 takes the decision, acc2 adds the registered acc1, and the
+last count is acc2 + acc1, the same double sum. The division by M - 1 is done
+with shifts and adds on the registered count and is exact for every count
+that a mode can reach (2,086,088 counts, checked in Python and in
+SystemVerilog).
+
+Its self-checking testbench (verification/) runs under Icarus and Verilator
+and compares every cycle with the model's decimator over 110 whole
+conversions and pairs: all ones and all zeros at every M (no wrap), random
+streams from a fixed seed, resets held and released mid-conversion,
+offset-cancelling pairs, osr and chop changed mid-conversion, and pd with its
+66-cycle hold. A reset test in Icarus starts every register unknown and checks
+every output bit for x or z during and after reset.
 
 The stock OpenROAD flow takes the decimator to a routed layout on sky130hd.
 It repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners,
 which lie outside the converter's supply and temperature range on each side.
 Each corner is then timed alone with a 5 % derate (early 0.95, late 1.05). The
-comparator bit is given 4.5 ns of setup before dclk, from the 5.08 ns lead
-measured at tt in the bit stream run. At ff_hot the lead is estimated near
-4.2 ns from the comparator bench, which the fast corner's slack covers but the
-constraint does not.
+comparator bit is given 4.5 ns of setup before dclk, against a lead of
+5.23 ns (ff_hot) to 9.49 ns (ss_hot) in the comparator bench, and row
+decision_lead holds the lead to 4.5 ns or more at every corner. The power is
+taken at the default mode's activity, the decisions of a transistor
+conversion at +0.4 V replayed into the routed netlist.
+
+The figures are given in the following table (decimator_bench and
+decimator_flow in the CI run of section 5).
 
 | Figure | Result | Limit |
 |---|---|---|
 | Mismatches of the self-checking testbench (decimator_failures) | 0 | 0 |
 | Unknown output bits after reset, Icarus (decimator_unknowns) | 0 in 2096 samples | 0 |
-| Whole conversions compared (decimator_conversions) | 72 | 64 or more |
-| Worst setup slack, slow and fast, 5 % derate (decimator_setup_slack) | 0.254 ns (slow corner, 2.990 ns at the fast corner) | 0 ns or more |
-| Worst hold slack, slow and fast, 5 % derate (decimator_hold_slack) | 0.282 ns (fast corner, 0.876 ns at the slow corner) | 0 ns or more |
+| Whole conversions and pairs compared (decimator_conversions) | 110 | 64 or more |
+| Worst setup slack, slow and fast, 5 % derate (decimator_setup_slack) | 2.401 ns (slow corner, 3.797 ns at the fast corner) | 0 ns or more |
+| Worst hold slack, slow and fast, 5 % derate (decimator_hold_slack) | 0.288 ns (fast corner, 0.914 ns at the slow corner) | 0 ns or more |
 | Routing DRC, antenna and unrouted nets (decimator_violations) | 0 (routing DRC 0, antenna nets 0, unrouted nets 0) | 0 |
-| Power at the conversion's activity (decimator_power) | 33.9 uW | 360 uW or less |
+| Power at the default mode's activity (decimator_power) | 57.7 uW | 360 uW or less |
+
+The power rose from 33.9 uW with the mode logic, because the flip-flops grew
+from 49 to 95 (27.3 uW in flip-flops and 22.3 uW in the clock tree). Most of
+it could be won back by clock gating the registers that load once a
+conversion, which was not tried.
 
 ## 11. Layout of the first integrator
 
@@ -381,7 +400,40 @@ this extracted netlist.
 
 ![Layout of gibis_int1](gibis_int1_layout.png)
 
-## 12. Open items
+## 12. Modes
+
+The oversampling ratio leaves the analog loop as it is and changes only the
+length of a conversion and the decimator's count and scaling (section 2). A
+longer conversion lowers the white noise as 1/sqrt(M) and the quantization
+error of the loop in volts, while OTA1's flicker noise barely falls, so it
+sets the floor at M = 512 and 1024.
+
+In the offset-cancelling mode the second conversion of a pair sees vin_p and
+vin_n exchanged on both paths that carry the input, the Cs1 bottom plates in
+gibis_sw1 and the adder's input plates in gibis_adder, by a cross pair of
+transmission gates beside each straight pair. Both pairs of each path are
+gated from phi1d (sw1) or phi1 (adder) through gates of equal depth and size,
+so the two halves see equal loads. The cross pairs sit on bottom plates, so
+they move no charge into Cf1 and leave the loop's gain as it is.
+
+With d the offset that the exchange does not reverse (OTA1's input offset,
+1.25 times its value at the input because the zero unit of Cs1 carries it
+too, and the comparator's offset referred through the adder), the two
+conversions give B(u + d) and B(-u + d). The loop is odd about zero, so
+B(-u + d) = Bmax - B(u - d), and the pair's count B_A + Bmax - B_B equals
+B(u + d) + B(u - d). The offset cancels to first order, exactly at 0 V, and
+what remains is the curvature of the transfer over 2 d. Gain error, reference
+error and the loop's quantization error are the same in both conversions and
+do not cancel, and the code keeps the INL of a single conversion. Noise that
+changes slowly against a conversion cancels like the offset, and white noise
+falls by sqrt(2) because the pair averages two conversions.
+
+Power-down is entered at any time and stops every current from vdd: the bias
+lines go to their rails, so every OTA tail and bias leg is off, clk is
+stopped at the clock generator's input by a NOR with pd, so both phases rest
+low and the comparator rests in reset, and the decimator is held in reset.
+
+## 13. Open items
 
 The two rows of the drawn-block configuration (ota1_gain and ota1_ugb on
 signoff/int1.toml) stay on the pending list. signoff does not judge a row on
