@@ -285,9 +285,13 @@ the fix taken into the design, and the test or run that covers it.
        corner covered it.
      - Minor
      - The comparator bench prints decision_lead_ns, and row decision_lead
-       holds it to 4.5 ns or more. flow/constraint.sdc states the smallest
-       lead, 5.23 ns at ff_hot, and its margin of 0.73 ns.
-     - comparator at every corner and decimator_flow in CI.
+       holds it to 4.5 ns or more at every corner. flow/constraint.sdc gives
+       the decision 3.5 ns, which keeps 1.73 ns of margin on the smallest
+       lead at the corners (5.23 ns, ff_hot) and 0.53 ns on the smallest at
+       the crossings (4.03 ns, ff at -40 C and 1.89 V, where the row itself
+       is missed and listed).
+     - comparator at every corner and decimator_flow in CI, and
+       comparator at the six crossings of ``make crossings``.
    * - DR26
      - The noise estimate left out the StrongARM's own input noise, so it
        was not an upper bound.

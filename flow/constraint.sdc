@@ -11,12 +11,13 @@ set_input_transition 0.8 [all_inputs]
 set_load 0.01 [all_outputs]
 
 # The comparator's bit latch settles inside the non-overlap gap and dclk rises
-# a few ns later inside phi2d, so decision has only the last 4.5 ns of the
+# a few ns later inside phi2d, so decision has only the last 3.5 ns of the
 # period. The comparator bench gives the bit 5.23 ns (ff_hot) to 9.49 ns
-# (ss_hot) ahead of dclk, so 4.5 ns keeps 0.73 ns of margin at the fast
-# corner, and row decision_lead holds the lead to 4.5 ns or more at every
-# corner. The bit then holds for more than half a period after the edge.
-set_input_delay -max [expr {$period - 4.5}] -clock dclk [get_ports decision]
+# (ss_hot) ahead of dclk at the four corners and 4.03 ns at the fastest
+# crossing (ff, -40 C, 1.89 V), so 3.5 ns keeps 0.53 ns of margin there. Row
+# decision_lead holds the lead to 4.5 ns or more at every corner. The bit then
+# holds for more than half a period after the edge.
+set_input_delay -max [expr {$period - 3.5}] -clock dclk [get_ports decision]
 set_input_delay -min [expr {0.4 * $period}] -clock dclk [get_ports decision]
 
 # rst_n rises with clk, about half a period after a dclk edge. pd and the

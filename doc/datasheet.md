@@ -362,9 +362,10 @@ The stock OpenROAD flow takes the decimator to a routed layout on sky130hd.
 It repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners,
 which lie outside the converter's supply and temperature range on each side.
 Each corner is then timed alone with a 5 % derate (early 0.95, late 1.05). The
-comparator bit is given 4.5 ns of setup before dclk, against a lead of
-5.23 ns (ff_hot) to 9.49 ns (ss_hot) in the comparator bench, and row
-decision_lead holds the lead to 4.5 ns or more at every corner. The power is
+comparator bit is given 3.5 ns of setup before dclk, against a lead of
+5.23 ns (ff_hot) to 9.49 ns (ss_hot) in the comparator bench and 4.03 ns at
+the fastest crossing of the ranges, and row decision_lead holds the lead to
+4.5 ns or more at every corner. The power is
 taken at the default mode's activity, the decisions of a transistor
 conversion at +0.4 V replayed into the routed netlist.
 
