@@ -267,11 +267,11 @@ the fix taken into the design, and the test or run that covers it.
        keeps its margin at every corner (note on the vcn leg margin). The op
        bench's margin loop covers every device of gibis_bias and prints the
        worst one.
-     - op at every corner in CI (row op_margin, bias figure bias_margin_mv)
-       and at the six crossings of ``make crossings``: every bias device
-       keeps 103 mV (ss_cold) to 152 mV, the worst being the load replica
-       XMPR1, or XMPB1 at ff_hot (op runs of the crossings on the tree of
-       commit 030a7b0).
+     - op at every corner in CI (row op_margin, bias figure bias_margin_mv):
+       every bias device keeps 103 mV (ss_cold) to 152 mV, the worst being
+       the load replica XMPR1, or XMPB1 at ff_hot, in the CI run of commit
+       bd6bef0; 105 mV or more at the six crossings of ``make crossings`` on
+       commit c92c1c3 (README, section 2.4).
    * - DR24
      - The startup bench compared each output common mode with its own final
        value, so a common mode stuck a few mV off vcmo would pass.

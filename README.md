@@ -88,10 +88,11 @@ Each figure below says whether it comes from the schematic or from the
 extracted layout. gibis_int1 (OTA1, its switched-capacitor CMFB and the Cs1
 and Cf1 array) is drawn by layout/gibis_int1.py and extracted by signoff
 (capacitance only); every bench that holds gibis_int1 (supply, ripple,
-transfer, startup, op, ota1_ac, ota1_offset and ota1_settle) simulates the
-extracted cell, with the rest of the converter on its schematic. Those figures
-are marked "extracted int1". The benches without gibis_int1 (ota2_ac and
-comparator) give schematic figures. Apart from the decimator, which runs as
+transfer, modes, powerdown, startup, op, ota1_ac, ota1_offset and
+ota1_settle) simulates the extracted cell, with the rest of the converter on
+its schematic. Those figures
+are marked "extracted int1". The benches without gibis_int1 (ota2_ac,
+comparator and swap) give schematic figures. Apart from the decimator, which runs as
 Verilator logic in the same transient through d_cosim, every transistor figure
 comes from the kit's transistors, resistors and capacitors in ngspice. The
 rows inl, inl_stretch and noise come from the numpy model (model/), whose
@@ -102,52 +103,58 @@ datasheet (doc/datasheet.md) gives the same figures with plots, the noise
 budget and the power by block.
 
 Unless a row says otherwise, a figure was made by the whole sign-off run of CI
-(`.ci/run` on a clean clone of commit f73ad54, `signoff run` on
+(`.ci/run` on a clean clone of commit bd6bef0, `signoff run` on
 signoff/gibis.toml and signoff/int1.toml), and the Run column names the bench
 and corners. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and
 cap high), ss_hot (1.71 V, 85 C, res and cap high) and ff_hot (1.89 V, 85 C,
-res and cap low). signoff/gibis.toml ended SIGNOFF PASS, with every row, the
-total-power goal and the three planted faults of that configuration passed.
-signoff/int1.toml ended SIGNOFF OPEN, because its two OTA1 rows are on the
-pending list (section 2.3), so the drawn first integrator is not signed off.
+res and cap low). signoff/gibis.toml ended SIGNOFF OPEN: every row of the
+specification, the total-power goal and all six planted faults passed, and
+the one open item is the project row powerdown_wakeup (10.64 us at ss_cold
+against 10 us, section 2.10), which stands on the pending list, so the
+converter with its modes is not signed off. signoff/int1.toml ended SIGNOFF
+OPEN, because its two OTA1 rows are on the pending list (section 2.3).
 
 ### 2.2 Rows of the specification
 
 | Row | Limit | Result | Source | Run |
 |---|---|---|---|---|
-| supply_shift | 4 LSB or less | 1 LSB at tt and ss_cold, 0 LSB at ss_hot and ff_hot | extracted int1 | supply at each corner |
-| supply_shift_mismatch | 4 LSB or less | 0, 1 and 0 LSB in samples 1 to 3 | extracted int1 | supply at tt, 3 samples |
-| ripple_shift | 4 LSB or less | 1 LSB at tt and ss_cold, 0 LSB at ss_hot and ff_hot | extracted int1 | ripple at each corner |
-| ripple_shift_mismatch | 4 LSB or less | 0, 0 and 1 LSB in samples 1 to 3 | extracted int1 | ripple at tt, 3 samples |
-| ripple_shift_stretch | 1 LSB or less (stretch) | 1 LSB at tt and ss_cold, 0 LSB at ss_hot and ff_hot, met | extracted int1 | ripple at each corner |
+| supply_shift | 4 LSB or less | 1 LSB at tt (B 21541 at 1.71 V, 21542 at 1.89 V), 0 LSB at ss_cold, ss_hot and ff_hot | extracted int1 | supply at each corner |
+| supply_shift_mismatch | 4 LSB or less | 0 LSB in samples 1 to 3 | extracted int1 | supply at tt, 3 samples |
+| ripple_shift | 4 LSB or less | 1 LSB at tt and ss_hot, 0 LSB at ss_cold and ff_hot | extracted int1 | ripple at each corner |
+| ripple_shift_mismatch | 4 LSB or less | 0 LSB in samples 1 to 3 | extracted int1 | ripple at tt, 3 samples |
+| ripple_shift_stretch | 1 LSB or less (stretch) | 1 LSB at tt and ss_hot, met | extracted int1 | ripple at each corner |
 | conversion | 16 LSB or less | 0.2 LSB at tt, ss_hot and ff_hot (code 11469 at +0.4 V, line 11468.8), 0.8 LSB at ss_cold (code 11468) | extracted int1 | ripple at each corner, clean conversion |
 | conversion_typical | 16 LSB or less | 1.0 LSB (codes 14335, 3277 and 8602 at +0.75, -0.6 and +0.05 V) | extracted int1 | transfer at tt |
-| analog_power | 360 uW or less | 186 uW | extracted int1 | transfer at tt |
-| ota1_gain | 66 dB or more | 73.9 dB (ff_hot) to 75.1 dB (ss_cold) | extracted int1 | ota1_ac at each corner |
-| ota1_ugb | 20 MHz or more | 75.2 MHz (ss_hot) to 96.1 MHz (ss_cold) | extracted int1 | ota1_ac at each corner |
+| analog_power | 360 uW or less | 187.3 uW | extracted int1 | transfer at tt |
+| ota1_gain | 66 dB or more | 73.9 dB (ff_hot) to 75.2 dB (ss_cold) | extracted int1 | ota1_ac at each corner |
+| ota1_ugb | 20 MHz or more | 75.3 MHz (ss_hot) to 96.1 MHz (ss_cold) | extracted int1 | ota1_ac at each corner |
 | ota1_phase_margin | 60 deg or more | 79.9 deg (ff_hot) to 80.6 deg (ss_hot) | extracted int1 | ota1_ac at each corner |
-| ota1_cm_phase_margin | 45 deg or more | 82.6 deg (ss_hot) to 84.1 deg (ff_hot) | extracted int1 | ota1_ac at each corner |
+| ota1_cm_phase_margin | 45 deg or more | 82.5 deg (ss_cold) to 84.0 deg (ff_hot) | extracted int1 | ota1_ac at each corner |
 | ota2_phase_margin | 60 deg or more | 83.8 deg (ss_cold) to 84.2 deg (ss_hot) | schematic | ota2_ac at each corner |
-| ota2_cm_phase_margin | 45 deg or more | 74.5 deg (ss_hot) to 77.2 deg (ff_hot) | schematic | ota2_ac at each corner |
-| ota1_offset | sigma 2 mV or less | sigma 1.01 mV | extracted int1 | ota1_offset at tt, 30 samples |
-| startup | 10 us or less | 4.25 us (ff_hot) to 6.52 us (ss_cold) | extracted int1 | startup at each corner |
-| inl | 6 LSB or less | 1.12 LSB (ss_hot) to 1.36 LSB (tt) | model | model at each corner |
+| ota2_cm_phase_margin | 45 deg or more | 74.6 deg (ss_hot) to 77.2 deg (ff_hot) | schematic | ota2_ac at each corner |
+| ota1_offset | sigma 2 mV or less | sigma 0.77 mV | extracted int1 | ota1_offset at tt, 30 samples |
+| startup | 10 us or less | 4.70 us (tt) to 8.19 us (ss_cold), both common modes within 5 mV of vcmo | extracted int1 | startup at each corner |
+| inl | 6 LSB or less | 1.13 LSB (ss_cold, ss_hot) to 1.36 LSB (tt) | model | model at each corner |
 | inl_stretch | 2 LSB or less (stretch) | 1.36 LSB, met | model | model at each corner |
-| noise | 40 uV or less | 24.9 uV (ss_cold) to 31.5 uV (ff_hot), an estimate from .noise and kT/C | model | model at each corner |
+| noise | 40 uV or less | 25.6 uV (ss_cold) to 32.9 uV (ff_hot), an estimate from .noise and kT/C with the StrongARM's own noise | model | model at each corner |
 | model_agreement | 4 LSB or less | 0 LSB at the three transfer inputs | model against extracted int1 | transfer at tt |
 | decimator_failures | 0 | 0 (Icarus and Verilator) | RTL | decimator_bench |
 | decimator_unknowns | 0 | 0 in 2096 samples | RTL (Icarus) | decimator_bench |
-| decimator_conversions | 64 or more | 72 | RTL | decimator_bench |
-| decimator_setup_slack | 0 ns or more | 0.254 ns (slow corner, 2.990 ns at the fast corner) | routed netlist | decimator_flow |
-| decimator_hold_slack | 0 ns or more | 0.282 ns (fast corner, 0.876 ns at the slow corner) | routed netlist | decimator_flow |
+| decimator_conversions | 64 or more | 110 | RTL | decimator_bench |
+| decimator_setup_slack | 0 ns or more | 1.391 ns (slow corner, 2.803 ns at the fast corner) | routed netlist | decimator_flow |
+| decimator_hold_slack | 0 ns or more | 0.289 ns (fast corner, 0.932 ns at the slow corner) | routed netlist | decimator_flow |
 | decimator_violations | 0 | 0 (routing DRC 0, antenna nets 0, unrouted nets 0) | routed layout | decimator_flow |
-| decimator_power | 360 uW or less | 33.9 uW | routed netlist, bit stream of a transistor run at tt | decimator_flow |
-| total power (goal) | 360 uW or less | 219.9 uW (186.0 + 33.9) | extracted int1 and routed netlist | transfer and decimator_flow |
+| decimator_power | 360 uW or less | 60.9 uW | routed netlist, bit stream of a transistor run at tt | decimator_flow |
+| total power (goal) | 360 uW or less | 248.3 uW (187.3 + 60.9) | extracted int1 and routed netlist | transfer and decimator_flow |
 
-The supply and ripple shifts of 1 LSB come from B moving by one or two counts
-of its 255 x 256 / 2 range (for example B 21543 at 1.71 V and 21541 at
-1.89 V, at tt), which crosses a code boundary; they are well inside the
-4 LSB limit.
+The supply and ripple shifts of 1 LSB come from B moving by one count of its
+255 x 256 / 2 range across the code boundary that lies 0.05 LSB below +0.4 V
+(rows supply_shift_counts and ripple_shift_counts in section 2.6). Against
+the CI run of commit f73ad54, before the modes, B at +0.4 V moved by at most
+one count, except the supply bench's conversion at 1.71 V at tt (21543
+before, 21541 now). A side-by-side conversion at tt on this machine with
+nothing else running (`signoff sim benches/convert.toml convert --corner tt`
+on commit 6343962 and on commit bd6bef0) gave B 21542 and 21541.
 
 ### 2.3 The drawn first integrator
 
@@ -160,8 +167,8 @@ cell, and the ota1_ac bench on the extracted block alone.
 | DRC, Magic's rules (drc(full)) | no errors | `signoff run signoff/int1.toml` (drc) |
 | LVS (Netgen) | 79 devices and 21 ports match | `signoff run signoff/int1.toml` (lvs) |
 | Extraction (Magic, capacitance only) | 896.9 fF of wiring, no resistors | `signoff run signoff/int1.toml` (pex) |
-| ota1_gain on the extracted block | 73.9 dB (ff_hot) to 75.1 dB (ss_cold), limit 66 dB | ota1_ac at each corner, gibis_int1 extracted, gibis_bias schematic |
-| ota1_ugb on the extracted block | 75.2 MHz (ss_hot) to 96.1 MHz (ss_cold), limit 20 MHz | ota1_ac at each corner, gibis_int1 extracted, gibis_bias schematic |
+| ota1_gain on the extracted block | 73.9 dB (ff_hot) to 75.2 dB (ss_cold), limit 66 dB | ota1_ac at each corner, gibis_int1 extracted, gibis_bias schematic |
+| ota1_ugb on the extracted block | 75.3 MHz (ss_hot) to 96.1 MHz (ss_cold), limit 20 MHz | ota1_ac at each corner, gibis_int1 extracted, gibis_bias schematic |
 | Area | 120.60 um x 208.16 um, 25105 um2 | `make layout` and the lvs check |
 
 The picture of the cell is doc/gibis_int1_layout.png (`make layout-png`). The
@@ -173,56 +180,61 @@ figures printed in the table are met at every corner.
 
 `make crossings` ran each block's shortest bench once at the six crossings
 that the specification's ranges allow (benches/crossings.toml includes
-gibis.toml and adds the corners), on commit 3bd88de, with gibis_int1 extracted
-and the other cells on their schematic. The crossings are ff at -40 C and
-1.89 V (ff_cold_1v89), ff at 85 C and 1.71 V (ff_hot_1v71), ss at -40 C and
-1.89 V (ss_cold_1v89), ff with res and cap high at 85 C and 1.89 V or 1.71 V
-(ff_hot_1v89_rchigh, ff_hot_1v71_rchigh), and ss with res and cap low at
-85 C and 1.71 V (ss_hot_1v71_rclow). Every row was met at every crossing.
-The conversion ran at the crossing with the most rows missed and then the
-least operating-point headroom (scripts/crossings.py), ff_cold_1v89, whose
-op_margin_input_cm of 74.9 mV (input common mode 1.0 V) is the smallest
-headroom of the table. The table is the one that `make crossings` wrote.
+gibis.toml and adds the corners), on commit c92c1c3, with gibis_int1
+extracted and the other cells on their schematic. The crossings are ff at
+-40 C and 1.89 V (ff_cold_1v89), ff at 85 C and 1.71 V (ff_hot_1v71), ss at
+-40 C and 1.89 V (ss_cold_1v89), ff with res and cap high at 85 C and 1.89 V
+or 1.71 V (ff_hot_1v89_rchigh, ff_hot_1v71_rchigh), and ss with res and cap
+low at 85 C and 1.71 V (ss_hot_1v71_rclow). Every row was met at every
+crossing but two at ff_cold_1v89, where the bit settles 4.03 ns before dclk
+against the 4.5 ns of row decision_lead, and OTA1's output common mode ends
+5.8 mV above vcmo, just outside the startup bench's 5 mV window, so that
+bench prints no start-up time. Both stand on the pending list. The
+decimator's constraint gives the decision 3.5 ns, so its timing covers the
+crossing. Every bias device keeps 105 mV or more of saturation margin at every
+crossing (bias devices in the op rows). The target stops before its
+conversion at the worst crossing when a bench prints no figure, so that
+conversion was not run on this commit; on commit 3bd88de it gave code 11469
+at +0.4 V at ff_cold_1v89. The table gives the figures that the runs printed.
 
 | Crossing | Bench | Figures | Netlist | Verdict |
 |---|---|---|---|---|
-| ff_cold_1v89 | op | op_margin 101 mV, op_margin_input_cm 74.9 to 80 mV, ota2_input_cm -2.31 mV | schematic, gibis_int1 extracted | met |
-| ff_cold_1v89 | ota1_ac | ota1_gain 74.9 dB, ota1_ugb 113 MHz, ota1_phase_margin 79.3 deg, ota1_cm_phase_margin 84.3 deg, ota1_gain_input_cm 70.6 to 76.5 dB | schematic, gibis_int1 extracted | met |
-| ff_cold_1v89 | ota2_ac | ota2_phase_margin 83.5 deg, ota2_cm_phase_margin 77.6 deg | schematic | met |
-| ff_cold_1v89 | ota1_settle | ota1_settle_residue 0.0358 mV, ota1_settle_residue_diff 5.9e-05 mV | schematic, gibis_int1 extracted | met |
-| ff_cold_1v89 | comparator | comparator_gap 2.54 ns, comparator_slack 2.26 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 0.806 ns | schematic | met |
-| ff_cold_1v89 | startup | startup 5.31 us | schematic, gibis_int1 extracted | met |
-| ff_hot_1v71 | op | op_margin 108 mV, op_margin_input_cm 107 to 110 mV, ota2_input_cm -2.16 mV | schematic, gibis_int1 extracted | met |
-| ff_hot_1v71 | ota1_ac | ota1_gain 73.4 dB, ota1_ugb 88.4 MHz, ota1_phase_margin 79.9 deg, ota1_cm_phase_margin 84.2 deg, ota1_gain_input_cm 71 to 74.7 dB | schematic, gibis_int1 extracted | met |
+| ff_cold_1v89 | op | op_margin 101 mV, op_margin_input_cm 76.2 to 84.9 mV, ota2_input_cm -2.3 mV, bias devices 106 mV | schematic, gibis_int1 extracted | met |
+| ff_cold_1v89 | ota1_ac | ota1_gain 75.0 dB, ota1_ugb 113 MHz, ota1_phase_margin 79.3 deg, ota1_cm_phase_margin 84.1 deg, ota1_gain_input_cm 71.0 to 76.6 dB | schematic, gibis_int1 extracted | met |
+| ff_cold_1v89 | ota2_ac | ota2_phase_margin 83.5 deg, ota2_cm_phase_margin 77.5 deg | schematic | met |
+| ff_cold_1v89 | ota1_settle | ota1_settle_residue 0.0361 mV, ota1_settle_residue_diff 5.6e-05 mV | schematic, gibis_int1 extracted | met |
+| ff_cold_1v89 | comparator | comparator_gap 2.45 ns, comparator_slack 2.31 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 0.675 ns, decision_lead 4.03 ns | schematic | missed |
+| ff_cold_1v89 | startup | startup no figure: OTA1's output common mode ends 5.8 mV above vcmo, outside the 5 mV window (OTA2 +1.8 mV) | schematic, gibis_int1 extracted | missed |
+| ff_hot_1v71 | op | op_margin 108 mV, op_margin_input_cm 107 to 110 mV, ota2_input_cm -2.17 mV, bias devices 150 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71 | ota1_ac | ota1_gain 73.5 dB, ota1_ugb 88.4 MHz, ota1_phase_margin 79.9 deg, ota1_cm_phase_margin 84.1 deg, ota1_gain_input_cm 71.1 to 74.7 dB | schematic, gibis_int1 extracted | met |
 | ff_hot_1v71 | ota2_ac | ota2_phase_margin 83.9 deg, ota2_cm_phase_margin 77.3 deg | schematic | met |
-| ff_hot_1v71 | ota1_settle | ota1_settle_residue 0.038 mV, ota1_settle_residue_diff 0.00014 mV | schematic, gibis_int1 extracted | met |
-| ff_hot_1v71 | comparator | comparator_gap 3.43 ns, comparator_slack 3.15 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.26 ns | schematic | met |
-| ff_hot_1v71 | startup | startup 3.95 us | schematic, gibis_int1 extracted | met |
-| ss_cold_1v89 | op | op_margin 101 mV, op_margin_input_cm 86.6 to 95.5 mV, ota2_input_cm -0.0727 mV | schematic, gibis_int1 extracted | met |
-| ss_cold_1v89 | ota1_ac | ota1_gain 75.6 dB, ota1_ugb 96.3 MHz, ota1_phase_margin 80 deg, ota1_cm_phase_margin 82.5 deg, ota1_gain_input_cm 72.3 to 77.1 dB | schematic, gibis_int1 extracted | met |
-| ss_cold_1v89 | ota2_ac | ota2_phase_margin 83.8 deg, ota2_cm_phase_margin 74.6 deg | schematic | met |
-| ss_cold_1v89 | ota1_settle | ota1_settle_residue 0.0123 mV, ota1_settle_residue_diff 6.33e-06 mV | schematic, gibis_int1 extracted | met |
-| ss_cold_1v89 | comparator | comparator_gap 3.2 ns, comparator_slack 2.73 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.03 ns | schematic | met |
-| ss_cold_1v89 | startup | startup 6.07 us | schematic, gibis_int1 extracted | met |
-| ff_hot_1v89_rchigh | op | op_margin 128 mV, op_margin_input_cm 115 to 127 mV, ota2_input_cm -5.57 mV | schematic, gibis_int1 extracted | met |
-| ff_hot_1v89_rchigh | ota1_ac | ota1_gain 73.9 dB, ota1_ugb 76.1 MHz, ota1_phase_margin 81 deg, ota1_cm_phase_margin 82.4 deg, ota1_gain_input_cm 71.4 to 75.2 dB | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71 | ota1_settle | ota1_settle_residue 0.0396 mV, ota1_settle_residue_diff 0.00012 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71 | comparator | comparator_gap 3.43 ns, comparator_slack 3.29 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.12 ns, decision_lead 6.26 ns | schematic | met |
+| ff_hot_1v71 | startup | startup 5.16 us | schematic, gibis_int1 extracted | met |
+| ss_cold_1v89 | op | op_margin 101 mV, op_margin_input_cm 87.7 to 100 mV, ota2_input_cm -0.0444 mV, bias devices 106 mV | schematic, gibis_int1 extracted | met |
+| ss_cold_1v89 | ota1_ac | ota1_gain 75.7 dB, ota1_ugb 96.4 MHz, ota1_phase_margin 80.0 deg, ota1_cm_phase_margin 82.4 deg, ota1_gain_input_cm 72.5 to 77.1 dB | schematic, gibis_int1 extracted | met |
+| ss_cold_1v89 | ota2_ac | ota2_phase_margin 83.8 deg, ota2_cm_phase_margin 74.7 deg | schematic | met |
+| ss_cold_1v89 | ota1_settle | ota1_settle_residue 0.0104 mV, ota1_settle_residue_diff 9.8e-06 mV | schematic, gibis_int1 extracted | met |
+| ss_cold_1v89 | comparator | comparator_gap 3.61 ns, comparator_slack 3.32 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 0.933 ns, decision_lead 6.16 ns | schematic | met |
+| ss_cold_1v89 | startup | startup 7.43 us | schematic, gibis_int1 extracted | met |
+| ff_hot_1v89_rchigh | op | op_margin 122 mV, op_margin_input_cm 116 to 122 mV, ota2_input_cm -5.61 mV, bias devices 152 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v89_rchigh | ota1_ac | ota1_gain 73.9 dB, ota1_ugb 76.2 MHz, ota1_phase_margin 81.0 deg, ota1_cm_phase_margin 82.3 deg, ota1_gain_input_cm 71.5 to 75.2 dB | schematic, gibis_int1 extracted | met |
 | ff_hot_1v89_rchigh | ota2_ac | ota2_phase_margin 84.6 deg, ota2_cm_phase_margin 74.4 deg | schematic | met |
-| ff_hot_1v89_rchigh | ota1_settle | ota1_settle_residue 0.014 mV, ota1_settle_residue_diff 0.000427 mV | schematic, gibis_int1 extracted | met |
-| ff_hot_1v89_rchigh | comparator | comparator_gap 2.86 ns, comparator_slack 2.61 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.07 ns | schematic | met |
-| ff_hot_1v89_rchigh | startup | startup 4.25 us | schematic, gibis_int1 extracted | met |
-| ff_hot_1v71_rchigh | op | op_margin 108 mV, op_margin_input_cm 107 to 110 mV, ota2_input_cm -2.47 mV | schematic, gibis_int1 extracted | met |
-| ff_hot_1v71_rchigh | ota1_ac | ota1_gain 73.4 dB, ota1_ugb 75.9 MHz, ota1_phase_margin 81 deg, ota1_cm_phase_margin 82.4 deg, ota1_gain_input_cm 71 to 74.7 dB | schematic, gibis_int1 extracted | met |
-| ff_hot_1v71_rchigh | ota2_ac | ota2_phase_margin 84.6 deg, ota2_cm_phase_margin 74.4 deg | schematic | met |
-| ff_hot_1v71_rchigh | ota1_settle | ota1_settle_residue 0.00682 mV, ota1_settle_residue_diff 0.000659 mV | schematic, gibis_int1 extracted | met |
-| ff_hot_1v71_rchigh | comparator | comparator_gap 3.43 ns, comparator_slack 3.15 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.26 ns | schematic | met |
-| ff_hot_1v71_rchigh | startup | startup 4.1 us | schematic, gibis_int1 extracted | met |
-| ss_hot_1v71_rclow | op | op_margin 95.5 mV, op_margin_input_cm 94.8 to 96.3 mV, ota2_input_cm 0.734 mV | schematic, gibis_int1 extracted | met |
-| ss_hot_1v71_rclow | ota1_ac | ota1_gain 73.9 dB, ota1_ugb 87.5 MHz, ota1_phase_margin 79.4 deg, ota1_cm_phase_margin 84.3 deg, ota1_gain_input_cm 72 to 75 dB | schematic, gibis_int1 extracted | met |
-| ss_hot_1v71_rclow | ota2_ac | ota2_phase_margin 83.5 deg, ota2_cm_phase_margin 77.3 deg | schematic | met |
-| ss_hot_1v71_rclow | ota1_settle | ota1_settle_residue 0.0128 mV, ota1_settle_residue_diff 0.000964 mV | schematic, gibis_int1 extracted | met |
-| ss_hot_1v71_rclow | comparator | comparator_gap 4.38 ns, comparator_slack 3.94 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.68 ns | schematic | met |
-| ss_hot_1v71_rclow | startup | startup 4.55 us | schematic, gibis_int1 extracted | met |
-| ff_cold_1v89 | convert | code 11469 at +0.4 V, exact 11468.55, +0.2 LSB from the line | schematic, gibis_int1 extracted | no row |
+| ff_hot_1v89_rchigh | ota1_settle | ota1_settle_residue 0.0156 mV, ota1_settle_residue_diff 0.00044 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v89_rchigh | comparator | comparator_gap 3.19 ns, comparator_slack 3.06 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 0.975 ns, decision_lead 6.1 ns | schematic | met |
+| ff_hot_1v89_rchigh | startup | startup 5.61 us | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71_rchigh | op | op_margin 108 mV, op_margin_input_cm 107 to 110 mV, ota2_input_cm -2.48 mV, bias devices 150 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71_rchigh | ota1_ac | ota1_gain 73.5 dB, ota1_ugb 75.9 MHz, ota1_phase_margin 81.0 deg, ota1_cm_phase_margin 82.4 deg, ota1_gain_input_cm 71.1 to 74.7 dB | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71_rchigh | ota2_ac | ota2_phase_margin 84.6 deg, ota2_cm_phase_margin 74.5 deg | schematic | met |
+| ff_hot_1v71_rchigh | ota1_settle | ota1_settle_residue 0.0096 mV, ota1_settle_residue_diff 0.00063 mV | schematic, gibis_int1 extracted | met |
+| ff_hot_1v71_rchigh | comparator | comparator_gap 4.02 ns, comparator_slack 3.88 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.13 ns, decision_lead 7.32 ns | schematic | met |
+| ff_hot_1v71_rchigh | startup | startup 4.7 us | schematic, gibis_int1 extracted | met |
+| ss_hot_1v71_rclow | op | op_margin 93.0 mV, op_margin_input_cm 92.3 to 93.8 mV, ota2_input_cm 0.736 mV, bias devices 151 mV | schematic, gibis_int1 extracted | met |
+| ss_hot_1v71_rclow | ota1_ac | ota1_gain 74.0 dB, ota1_ugb 87.5 MHz, ota1_phase_margin 79.4 deg, ota1_cm_phase_margin 84.2 deg, ota1_gain_input_cm 72.0 to 75.0 dB | schematic, gibis_int1 extracted | met |
+| ss_hot_1v71_rclow | ota2_ac | ota2_phase_margin 83.5 deg, ota2_cm_phase_margin 77.4 deg | schematic | met |
+| ss_hot_1v71_rclow | ota1_settle | ota1_settle_residue 0.0071 mV, ota1_settle_residue_diff 0.00087 mV | schematic, gibis_int1 extracted | met |
+| ss_hot_1v71_rclow | comparator | comparator_gap 4.26 ns, comparator_slack 4.01 ns, comparator_tie 0, comparator_decisions 0, dclk_inside_phi2d 1.59 ns, decision_lead 8.12 ns | schematic | met |
+| ss_hot_1v71_rclow | startup | startup 5.31 us | schematic, gibis_int1 extracted | met |
 
 ### 2.5 Ripple edge
 
@@ -263,52 +275,80 @@ design review record in doc/). They come from the same CI run.
 
 | Row | Limit | Result | Source | Run |
 |---|---|---|---|---|
-| ota1_settle_residue | 0.1 mV or less per side | 0.0019 mV (tt) to 0.042 mV (ff_hot) | extracted int1 | ota1_settle at each corner |
-| ota1_settle_residue_diff | 0.1 mV or less | 0.00003 mV (ss_cold) to 0.0020 mV (ss_hot) | extracted int1 | ota1_settle at each corner |
-| op_margin | 50 mV or more | 95.5 mV (ss_hot) to 127.7 mV (ff_hot) | extracted int1 | op at each corner |
-| op_margin_input_cm | 50 mV or more | 80.3 mV (ss_cold, 1.0 V) to 127.1 mV (ff_hot, 0.8 V) | extracted int1 | op at each corner, vicm 0.8 V and 1.0 V |
-| ota1_gain_input_cm | 66 dB or more | 71.4 dB (ff_hot, 0.8 V) to 76.6 dB (ss_cold, 1.0 V) | extracted int1 | ota1_ac at each corner, vicm 0.8 V and 1.0 V |
-| ota2_input_cm | within 20 mV | -4.96 mV (ff_hot) to 1.40 mV (ss_cold) | extracted int1 | op at each corner |
-| comparator_gap | 2 ns or more | 2.86 ns (ff_hot) to 4.38 ns (ss_hot) | schematic | comparator at each corner |
-| comparator_slack | 0 ns or more | 2.61 ns (ff_hot) to 3.94 ns (ss_hot) | schematic | comparator at each corner |
+| ota1_settle_residue | 0.1 mV or less per side | 0.0037 mV (tt) to 0.043 mV (ff_hot) | extracted int1 | ota1_settle at each corner |
+| ota1_settle_residue_diff | 0.1 mV or less | 0.00003 mV (ss_cold) to 0.0018 mV (ss_hot) | extracted int1 | ota1_settle at each corner |
+| op_margin | 50 mV or more, every OTA and bias device | 93.0 mV (ss_hot) to 124.8 mV (tt); bias devices alone 103 mV or more | extracted int1 | op at each corner |
+| op_margin_input_cm | 50 mV or more | 81.1 mV (ss_cold, 1.0 V) to 121.6 mV (ff_hot, 0.8 V) | extracted int1 | op at each corner, vicm 0.8 V and 1.0 V |
+| ota1_gain_input_cm | 66 dB or more | 71.5 dB (ff_hot, 0.8 V) to 76.6 dB (ss_cold, 1.0 V) | extracted int1 | ota1_ac at each corner, vicm 0.8 V and 1.0 V |
+| ota2_input_cm | within 20 mV | -5.0 mV (ff_hot) to 1.4 mV (ss_cold) | extracted int1 | op at each corner |
+| comparator_gap | 2 ns or more | 2.74 ns (ff_hot) to 5.13 ns (ss_cold) | schematic | comparator at each corner |
+| comparator_slack | 0 ns or more | 2.62 ns (ff_hot) to 4.77 ns (ss_cold) | schematic | comparator at each corner |
 | comparator_tie, comparator_decisions | 0 | 0 at every corner | schematic | comparator at each corner |
-| dclk_inside_phi2d | 0 ns or more | 1.07 ns (ff_hot) to 1.68 ns (ss_hot) | schematic | comparator at each corner |
+| dclk_inside_phi2d | 0 ns or more | 0.96 ns (ff_hot) to 1.60 ns (ss_hot) | schematic | comparator at each corner |
+| decision_lead | 4.5 ns or more | 5.23 ns (ff_hot) to 9.49 ns (ss_hot) | schematic | comparator at each corner |
+| supply_shift_counts | 6 counts or fewer | 1 count at tt, 0 elsewhere | extracted int1 | supply at each corner |
+| supply_shift_counts_mismatch | 6 counts or fewer | 0 in samples 1 to 3 | extracted int1 | supply at tt, 3 samples |
+| ripple_shift_counts | 6 counts or fewer | 1 count at tt and ss_hot, 0 elsewhere | extracted int1 | ripple at each corner |
+| ripple_shift_counts_mismatch | 6 counts or fewer | 0, 0 and 1 counts in samples 1 to 3 | extracted int1 | ripple at tt, 3 samples |
+| swap_straight_error, swap_cross_error | 12 uV or less | 0.2 uV or less at every corner | schematic | swap at each corner |
+| swap_release_lag, swap_select_lead, swap_adder_lead | 0 ns or more | 2.62 ns, 2.35 ns and 2.69 ns at ff_hot, the least | schematic | swap at each corner |
+| pair_conversion | 16 LSB or less | 0.2 LSB (code 11469, count 43085) | extracted int1 | modes at tt, chop 1 |
+| osr128_conversion | 8 LSB or less (244 uV LSB) | 3.4 LSB (code 5731, B 5362, line 5734.4) | extracted int1 | modes at tt, osr 00 |
+| powerdown_current | 1 uA or less at tt | 0.014 uA (0.0009 to 2.26 uA at the other corners, ff_hot the highest) | extracted int1 | powerdown at each corner |
+| powerdown_wakeup | 10 us or less | 7.76 us (ff_hot) to 10.64 us (ss_cold), missed at ss_cold and on the pending list | extracted int1 | powerdown at each corner |
+| powerdown_clock_rest | 10 mV or less | 0.054 mV (ff_hot) or less | extracted int1 | powerdown at each corner |
+| noise_ratio_m512 | 0.85 or less | 0.763 (tt) to 0.812 (ss_cold) | model | model at each corner |
+| noise_pair | 22 uV or less at tt | 17.2 uV (14.5 to 20.7 uV over the corners) | model | model at each corner |
+| offset_pair | 1 LSB or less | 0 LSB to rounding (below 1e-13 LSB) with 1, 2 and 3 mV | model | model at each corner |
 
 ### 2.7 Planted faults
 
 | Fault | What it plants | Caught by | Run |
 |---|---|---|---|
-| clockgen_dclk_early_tap (tests/faults/) | the decimator clock's lag chain tapped from the early phase ph2 in place of ph2d | row dclk_inside_phi2d: -0.48 ns (ss_hot) to -0.30 ns, below 0 at all four corners | faults check of gibis.toml (comparator at each corner, schematic) |
-| bias_reference_diode_wide (tests/faults/) | the bias reference diode of gibis_bias drawn 400 um wide in place of 40 um, so every tail runs at a tenth of its current and OTA1 no longer slews the DAC step within phi2 | row inl of the model: 6843 LSB (ff_hot) to 9987 LSB (tt), above 6 LSB at all four corners | faults check of gibis.toml (model at each corner) |
-| decimator_accumulator_short (tests/faults/) | the second accumulator sized to the 14-bit code, so B above 16383 wraps | row decimator_failures: 35844 mismatches at tt | faults check of gibis.toml (decimator_bench) |
+| clockgen_dclk_early_tap (tests/faults/) | the decimator clock gate fed from the early phase ph2 in place of the delayed ph2d | row dclk_inside_phi2d: -1.84 ns (ss_hot) to -0.84 ns, below 0 at all four corners | faults check of gibis.toml (comparator at each corner, schematic) |
+| bias_reference_diode_wide (tests/faults/) | the bias reference diode of gibis_bias drawn 400 um wide in place of 40 um, so every tail runs at a tenth of its current and OTA1 no longer slews the DAC step within phi2 | row inl of the model: 6670 LSB to 9953 LSB (tt), above 6 LSB at all four corners | faults check of gibis.toml (model at each corner) |
+| decimator_accumulator_short (tests/faults/) | the second accumulator sized to the 14-bit code of the default mode, so every running sum above 16383 wraps | row decimator_failures: 87558 mismatches at tt | faults check of gibis.toml (decimator_bench) |
 | layout_sum_via_missing (tests/faults/) | via1 left out of the stack that joins each summing-node trunk to its input gate bar | LVS: 33 nets in the layout against 31 in the schematic, sum_p and sum_n each lack an input gate | faults check of int1.toml (`make layout` on the patched copy) |
-| decimator_osr_decode (tests/faults/) | osr = 11 falls into the decode branch of 10, so M = 1024 ends after 512 decisions | row decimator_failures: 40448 mismatches | decimator_bench on a patched copy (faults check of gibis.toml in CI) |
-| sw1_cross_phase (tests/faults/) | the cross pair of gibis_sw1 gated with swap_b in place of swap, so it conducts beside the straight pair in the normal mode | row swap_straight_error: about 400 mV against 12 uV at all four corners | swap on a patched copy (faults check of gibis.toml in CI) |
-| bias_pd_gate_missing (tests/faults/) | the power-down pull-down of vbn left out of gibis_bias | row powerdown_current: 3.25 uA against 1 uA at tt | powerdown on a patched copy (faults check of gibis.toml in CI) |
+| decimator_osr_decode (tests/faults/) | osr = 11 falls into the decode branch of 10, so M = 1024 ends after 512 decisions | row decimator_failures: 40448 mismatches | faults check of gibis.toml (decimator_bench) |
+| sw1_cross_phase (tests/faults/) | the cross pair of gibis_sw1 gated with swap_b in place of swap, so it conducts beside the straight pair in the normal mode | row swap_straight_error: 400000 uV against 12 uV at all four corners | faults check of gibis.toml (swap at each corner) |
+| bias_pd_gate_missing (tests/faults/) | the power-down pull-down of vbn left out of gibis_bias | row powerdown_current: 3.25 uA against 1 uA at tt | faults check of gibis.toml (powerdown at tt) |
 
 ### 2.8 CI time
 
-The whole of `.ci/run` ran twice on a clean clone, on this machine with
-8 cores and nothing else running, HOME an empty folder, with gibis_int1
-extracted in every bench that holds it. Apart from the documents, the runs differ only in
-flow/routed.tcl (commit 96568c0 loads the routed decimator for the timing and
-power runs from one file), and every figure came out the same. The table
-gives their times. The ngspice CPU time is the sum that the 15 conversion runs
-print (scripts/cpu_summary.py); the other 93 runs (short benches, the model
-bench, the decimator bench and flow, mismatch samples and fault runs) print
-none. The shell's `times` counts every process of the run, tools included.
+The whole of `.ci/run` ran once on a clean clone of commit bd6bef0, on this
+machine with 8 cores, HOME an empty folder, and nothing else running, with
+gibis_int1 extracted in every bench that holds it. It took 38 min 41 s of
+wall time. The conversion runs printed 11185 s of ngspice CPU time (supply
+5165 s in 7 runs, ripple 4435 s in 7 runs, transfer 857 s, modes 727 s in
+2 runs); the other 110 runs (short benches, the model bench, the decimator
+bench and flow, mismatch samples and fault runs) print none. The shell's
+`times` counted 236 min 34 s of user time and 1 min 11 s of system time over
+every process of the run.
 
-| Commit | Wall time | ngspice CPU (supply, ripple, transfer) | User time (`times`) |
+That is above the aim of 180 minutes, which is stated on the speed of the
+machine of the earlier CI runs. This machine ran slower. The same conversion
+at tt at +0.4 V, run side by side on it with nothing else running, took
+516 s of ngspice CPU on commit 6343962 (before the modes) and 424 s on commit
+bd6bef0, 18 % less, where the design review measured 340 s to 363 s for one
+conversion on commit 6343962. Scaled by that ratio, the run would take about
+160 to 170 minutes of CPU on the earlier machine, but that is an estimate,
+and the measured figure stands on the pending list. The table gives the
+earlier runs for comparison.
+
+| Commit | Wall time | ngspice CPU (supply, ripple, transfer, modes) | User time (`times`) |
 |---|---|---|---|
-| f73ad54 | 28 min 29 s | 9908 s (4580 s, 4443 s, 884 s) | 191 min 38 s |
-| 96568c0 | 36 min 40 s | 13125 s (6084 s, 5908 s, 1133 s) | 251 min 34 s |
+| f73ad54 | 28 min 29 s | 9908 s (4580 s, 4443 s, 884 s, none) | 191 min 38 s |
+| 96568c0 | 36 min 40 s | 13125 s (6084 s, 5908 s, 1133 s, none) | 251 min 34 s |
+| bd6bef0 | 38 min 41 s | 11185 s (5165 s, 4435 s, 857 s, 727 s) | 236 min 34 s |
 
-The same conversions took a third more CPU time in the second run, so the
-machine ran slower then, and that run missed the 30-minute aim. At the speed
-of the second run the CPU time alone is 126 minutes on 2 cores, beyond CI's
-120 minutes, and at the speed of the first it is 96 minutes. An earlier
-machine of the same kind ran the same benches about 3.3 times slower (note on
-CI time).
+Two changes cut the CPU of every conversion: the clock generator has 72
+transistors in place of 106 and 8 stages from clk to phi1d in place of 11
+(the startup deck, 20 us of the loop at tt, took 218 s with it and 292 s with
+the earlier one), and the conversion decks no longer limit the step to 2 ns
+(9 % to 11 % less CPU at the same B, note on the conversion step). The input
+exchange adds 36 transistors to every conversion (about 9 %), and CI gained
+the two mode conversions, the power-down, swap and StrongARM noise runs, and
+a longer decimator flow (552 s of tool CPU).
 
 ### 2.9 Other runs
 
@@ -318,19 +358,71 @@ table below.
 | Case | Result | Source | Run |
 |---|---|---|---|
 | Conversion at +0.95 V (overload edge) | code 15974, exact value 15973.65, line 15974.4, model 15973 | extracted int1 | `make overrange` (tt) on commit a7e592d |
-| Power by block at tt | gibis_int1 107.3 uW, gibis_bias 32.2 uW, gibis_clockgen 22.6 uW, gibis_int2 17.9 uW, reference 3.8 uW, comparator 1.4 uW, switches and adder 1.0 uW, total 186.2 uW | extracted int1 | `make block-power` on commit a7e592d |
 | Comparator bit at every dclk edge of two conversions at +0.4 V | B 21542 and code 11469 in both, bit settled 5.08 ns or more before dclk | extracted int1 | `make bitstream` (tt) on commit a7e592d, kept as tests/cases/decimator_flow_bitstream.txt |
 | Conversion at input common mode 0.8 V and 1.0 V | code 11469 at +0.4 V in both | schematic (before gibis_int1 was drawn) | `signoff sim benches/convert.toml convert --corner ss_cold --at vicm=0.8` (and 1.0) on commit a2971c2 |
 | B with and without `set xtrtol=7` | 14 conversions, each with and without the setting, within one count (supply, ripple and transfer at tt and ss_cold) | extracted int1 | `make xtrtol-compare`, on the content of commit 298a7ba and on commit 99e8bd8 (note on xtrtol) |
+| B with the conversion decks' largest step at 2 ns and at 10 ns | 14 conversions within one count (supply, ripple and transfer at tt and ss_cold), 9 % to 11 % less CPU at 10 ns | extracted int1 | `make step-compare` on commit c92c1c3 (note on the conversion step) |
+| 0 V at tt in three mismatch samples, normal mode | codes 8191, 8205 and 8196 (unrounded -1.26, +13.18 and +3.77 LSB from 8192) | extracted int1 | `make chop-mismatch` on commit c92c1c3 |
+| 0 V at tt in the same three samples, offset-cancelling pair | code 8192 and count 32640 in every sample (B_A equal to B_B), 0 LSB from 8192; signoff prints the row as not measured because the three samples gave the same figure | extracted int1 | `make chop-mismatch` on commit c92c1c3 |
+| First conversion at +0.4 V after 50 us of pd at ss_cold, against the next one | both code 11468, B 21541, the first code 48.57 us after pd falls | extracted int1 | `make wakeup` on commit c92c1c3 |
+| Power by block at tt | gibis_int1 107.3 uW, gibis_bias 32.2 uW, gibis_clockgen 22.7 uW, gibis_int2 17.9 uW, reference 3.9 uW, gibis_sw1 1.8 uW, comparator 1.5 uW, adder 0.3 uW, gibis_sw2 0.0 uW, total 187.5 uW | extracted int1 | `make block-power` on commit c92c1c3 |
 
-The comparator, the latches and the clock generator draw 63.5 uW at tt in the
-comparator bench on commit a2971c2 (each clock output loaded with 0.2 pF,
-schematic), against 30 uW in the plan's power budget. In the converter they
-draw 24.0 uW (`make block-power`), because their real loads are lighter than
-the bench's 0.2 pF. The analog total, 186 uW, is 3 uW over the plan's 183 uW
-budget, mostly in gibis_bias (32.2 uW against 27 uW), whose replica and diode
-legs came with DR18 of the design review record, and within the
-specification's 360 uW.
+The comparator, the latches and the clock generator draw 60 to 77 uW at the
+crossings in the comparator bench on commit c92c1c3 (each clock output loaded
+with 0.2 pF, schematic), against 30 uW in the plan's power budget. In the
+converter they draw 24.2 uW (`make block-power`), because their real loads
+are lighter than the bench's 0.2 pF; the lighter clock generator drew
+22.7 uW there against 22.6 uW before, so its fewer transistors cost as much
+power, since most of it drives the switch gates. The analog total, 187.3 uW
+in CI, is 4 uW over the plan's 183 uW budget, mostly in gibis_bias (32.2 uW
+against 27 uW), and within the specification's 360 uW.
+
+### 2.10 Modes
+
+The modes were run on transistors at tt in CI (modes bench, extracted int1):
+an offset-cancelling pair at +0.4 V gave code 11469 with count 43085 (exact
+11468.86, line 11468.8), and one conversion at M = 128 gave code 5731 with
+B 5362 (exact 5731.28, line 5734.4, 3.1 LSB of 244 uV below it). The
+power-down bench ran at every corner in CI, with the figures below (vdd
+current averaged over 13 cycles with pd high and the clock running, the
+currents of the bench's pins beside it, and the time from the fall of pd
+until both OTA output common modes stay within 5 mV of vcmo).
+
+| Corner | vdd current (uA) | ibias pin (uA) | vrefp, vrefn pins (uA) | Wake-up (us) | Common modes at the end, OTA1 and OTA2 (mV from vcmo) |
+|---|---|---|---|---|---|
+| tt | 0.014 | 9.97 | 1.99, 1.99 | 8.52 | +2.6, -1.0 |
+| ss_cold | 0.0009 | 9.96 | 1.86, 1.86 | 10.64 | +0.3, -3.1 |
+| ss_hot | 0.034 | 9.96 | 1.75, 1.75 | 9.13 | +0.7, -1.9 |
+| ff_hot | 2.26 | 9.97 | 2.17, 2.19 | 7.76 | +1.6, -3.0 |
+
+The wake-up time at ss_cold misses the 10 us of the 66-cycle hold (pending
+list, note on power-down). The wake-up target shows what that costs a code:
+after 50 us of pd at ss_cold the first code (11468, B 21541) equals the next
+one, and it is ready 48.57 us after pd falls (`make wakeup`, section 2.9).
+The two mismatch-sample targets show the offset cancelling on transistors:
+at 0 V the three samples give codes 8191, 8205 and 8196 in the normal mode
+and 8192 in every sample as a pair (`make chop-mismatch`).
+
+The model bench gives the figures of every mode at every corner (CI run,
+block runs with gibis_int1 extracted). INL is over +/-0.8 V in LSB of the
+mode's own code (244, 122, 61 and 31 uV for M = 128 to 1024), and the noise
+is an estimate from .noise and kT/C, in uV rms at the input.
+
+| Corner | INL M = 128, 256, 512, 1024, pair | Noise M = 128, 256, 512, 1024, pair | OTA1 flicker M = 256, pair |
+|---|---|---|---|
+| tt | 2.45, 1.36, 0.74, 0.61, 1.19 | 58.8, 29.8, 22.8, 19.3, 17.2 | 19.0, 7.5 |
+| ss_cold | 2.27, 1.13, 0.80, 0.61, 1.12 | 46.3, 25.6, 20.8, 17.9, 14.5 | 18.1, 7.1 |
+| ss_hot | 2.27, 1.13, 0.80, 0.61, 1.12 | 55.6, 29.5, 23.8, 20.2, 17.3 | 19.7, 7.7 |
+| ff_hot | 2.36, 1.32, 0.93, 0.65, 1.18 | 63.3, 32.9, 25.4, 21.2, 20.7 | 20.3, 8.0 |
+
+At M = 128 the comparator's noise flips decisions late in a conversion, and
+one count of B is 1.26 LSB of 244 uV there, so its share of the noise is much
+larger than at M = 256. An OTA1 input offset of 1, 2 and 3 mV moves the code
+by 10.75 to 10.94, 21.5 to 21.9 and 32.3 to 32.8 LSB in the normal mode (the
+mean over 161 inputs across +/-0.8 V, at the four corners) and by 0 LSB to
+rounding as a pair, whose count is B(u + d) + B(u - d) (section 1.1). The
+StrongARM adds 640 uV (ss_cold) to 940 uV (ff_hot) rms at its input, 6.3 to
+11.0 uV at the converter's input.
 
 ## 3. Use
 

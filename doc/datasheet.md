@@ -132,9 +132,10 @@ gibis_int1 extracted), at the four corners, in the CI run of section 5.
 
 | Interval | Result | Budget |
 |---|---|---|
-| Non-overlap gap between phi1 and phi2 | 2.86 ns (ff_hot) to 4.38 ns (ss_hot) | 2 ns or more |
-| Time left in the gap after a 1 mV decision | 2.61 ns to 3.94 ns | 0 ns or more |
-| dclk rise after phi2d rise | 1.07 ns to 1.68 ns | 0 ns or more |
+| Non-overlap gap between phi1 and phi2 | 2.74 ns (ff_hot) to 5.13 ns (ss_cold) | 2 ns or more, 6 ns or less |
+| Time left in the gap after a 1 mV decision | 2.62 ns to 4.77 ns | 0 ns or more |
+| dclk rise after phi2d rise | 0.96 ns to 1.60 ns | 0 ns or more |
+| Bit settled before dclk rises | 5.23 ns (ff_hot) to 9.49 ns (ss_hot) | 4.5 ns or more |
 | Integration window, phi2d rise to phi2 fall | 69.1 ns (ss_hot) to 71.4 ns (ff_hot) | |
 | OTA1 slew rate, differential | 46.1 V/us (ss_hot) to 54.4 V/us (ff_hot) | |
 | OTA1 closed-loop time constant | 2.20 ns (ss_cold) to 2.80 ns (ss_hot) | |
@@ -145,8 +146,8 @@ integrator's outputs and summing nodes during phi1, which zeroes the
 differential state, and decisions 0 to 255 follow. The decimator loads the
 code on the edge of decision 255, which it does not count, and valid rises
 with the first whole conversion. A code is ready every 38.8 us. The start-up
-after the supply ramp (both OTA output common modes within 20 mV of their
-final value) takes 4.25 us (ff_hot) to 6.52 us (ss_cold), so rst_n must be held
+after the supply ramp (both OTA output common modes within 5 mV of vcmo)
+takes 4.70 us (tt) to 8.19 us (ss_cold), so rst_n must be held
 low for at least 10 us after the supply is up. Every conversion bench holds it
 for 66 cycles (10.0 us).
 
@@ -154,7 +155,7 @@ for 66 cycles (10.0 us).
 
 The table gives every row of the specification with its limit, result,
 source and run. Unless a row names another run, the figure comes from the CI
-run (`.ci/run`) on a clean clone of commit f73ad54, which ran `signoff run`
+run (`.ci/run`) on a clean clone of commit bd6bef0, which ran `signoff run`
 on signoff/gibis.toml and signoff/int1.toml. "Extracted" means that
 gibis_int1 is the netlist that Magic extracted from its drawn layout
 (capacitance only), with every other block on its schematic. The decimator
@@ -162,34 +163,34 @@ rows come from the RTL and from the routed netlist of the stock flow.
 
 | Row | Limit | Result | Source | Run |
 |---|---|---|---|---|
-| supply_shift | 4 LSB or less | 1 LSB at tt and ss_cold, 0 LSB at ss_hot and ff_hot | extracted | supply at each corner |
-| supply_shift_mismatch | 4 LSB or less | 0, 1 and 0 LSB in samples 1 to 3 | extracted | supply at tt, 3 samples |
-| ripple_shift | 4 LSB or less | 1 LSB at tt and ss_cold, 0 LSB at ss_hot and ff_hot | extracted | ripple at each corner |
-| ripple_shift_mismatch | 4 LSB or less | 0, 0 and 1 LSB in samples 1 to 3 | extracted | ripple at tt, 3 samples |
-| ripple_shift_stretch | 1 LSB or less (stretch) | 1 LSB at tt, met | extracted | ripple at each corner |
+| supply_shift | 4 LSB or less | 1 LSB at tt, 0 LSB at ss_cold, ss_hot and ff_hot | extracted | supply at each corner |
+| supply_shift_mismatch | 4 LSB or less | 0 LSB in samples 1 to 3 | extracted | supply at tt, 3 samples |
+| ripple_shift | 4 LSB or less | 1 LSB at tt and ss_hot, 0 LSB at ss_cold and ff_hot | extracted | ripple at each corner |
+| ripple_shift_mismatch | 4 LSB or less | 0 LSB in samples 1 to 3 | extracted | ripple at tt, 3 samples |
+| ripple_shift_stretch | 1 LSB or less (stretch) | 1 LSB at tt and ss_hot, met | extracted | ripple at each corner |
 | conversion | 16 LSB or less | 0.2 LSB at tt, ss_hot and ff_hot, 0.8 LSB at ss_cold | extracted | ripple at each corner, clean conversion |
 | conversion_typical | 16 LSB or less | 1.0 LSB (codes 14335, 3277 and 8602 at +0.75, -0.6 and +0.05 V) | extracted | transfer at tt |
 | model_agreement | 4 LSB or less | 0 LSB at the three transfer inputs | model and extracted | transfer at tt |
-| analog_power | 360 uW or less | 186 uW | extracted | transfer at tt |
-| ota1_gain | 66 dB or more | 73.9 dB (ff_hot) to 75.1 dB (ss_cold) | extracted | ota1_ac at each corner |
-| ota1_ugb | 20 MHz or more | 75.2 MHz (ss_hot) to 96.1 MHz (ss_cold) | extracted | ota1_ac at each corner |
+| analog_power | 360 uW or less | 187 uW | extracted | transfer at tt |
+| ota1_gain | 66 dB or more | 73.9 dB (ff_hot) to 75.2 dB (ss_cold) | extracted | ota1_ac at each corner |
+| ota1_ugb | 20 MHz or more | 75.3 MHz (ss_hot) to 96.1 MHz (ss_cold) | extracted | ota1_ac at each corner |
 | ota1_phase_margin | 60 deg or more | 79.9 deg to 80.6 deg | extracted | ota1_ac at each corner |
-| ota1_cm_phase_margin | 45 deg or more | 82.6 deg to 84.1 deg | extracted | ota1_ac at each corner |
+| ota1_cm_phase_margin | 45 deg or more | 82.5 deg to 84.0 deg | extracted | ota1_ac at each corner |
 | ota2_phase_margin | 60 deg or more | 83.8 deg to 84.2 deg | schematic | ota2_ac at each corner |
-| ota2_cm_phase_margin | 45 deg or more | 74.5 deg to 77.2 deg | schematic | ota2_ac at each corner |
-| ota1_offset | sigma 2 mV or less | sigma 1.01 mV | extracted | ota1_offset at tt, 30 samples |
-| startup | 10 us or less | 4.25 us (ff_hot) to 6.52 us (ss_cold) | extracted | startup at each corner |
-| inl | 6 LSB or less | 1.12 LSB (ss_hot) to 1.36 LSB (tt) | model | model at each corner |
+| ota2_cm_phase_margin | 45 deg or more | 74.6 deg to 77.2 deg | schematic | ota2_ac at each corner |
+| ota1_offset | sigma 2 mV or less | sigma 0.77 mV | extracted | ota1_offset at tt, 30 samples |
+| startup | 10 us or less | 4.70 us (tt) to 8.19 us (ss_cold) | extracted | startup at each corner |
+| inl | 6 LSB or less | 1.13 LSB (ss_cold, ss_hot) to 1.36 LSB (tt) | model | model at each corner |
 | inl_stretch | 2 LSB or less (stretch) | 1.36 LSB, met | model | model at each corner |
-| noise | 40 uV or less | 24.9 uV (ss_cold) to 31.5 uV (ff_hot), an estimate from .noise and kT/C | model | model at each corner |
+| noise | 40 uV or less | 25.6 uV (ss_cold) to 32.9 uV (ff_hot), an estimate from .noise and kT/C | model | model at each corner |
 | decimator_failures | 0 | 0 | RTL, Icarus and Verilator | decimator_bench |
 | decimator_unknowns | 0 | 0 | RTL, Icarus | decimator_bench |
-| decimator_conversions | 64 or more | 72 | RTL | decimator_bench |
-| decimator_setup_slack | 0 ns or more | 0.254 ns (slow corner, 2.990 ns at the fast corner) | routed netlist | decimator_flow |
-| decimator_hold_slack | 0 ns or more | 0.282 ns (fast corner, 0.876 ns at the slow corner) | routed netlist | decimator_flow |
+| decimator_conversions | 64 or more | 110 | RTL | decimator_bench |
+| decimator_setup_slack | 0 ns or more | 1.391 ns (slow corner, 2.803 ns at the fast corner) | routed netlist | decimator_flow |
+| decimator_hold_slack | 0 ns or more | 0.289 ns (fast corner, 0.932 ns at the slow corner) | routed netlist | decimator_flow |
 | decimator_violations | 0 | 0 (routing DRC 0, antenna nets 0, unrouted nets 0) | routed layout | decimator_flow |
-| decimator_power | 360 uW or less | 33.9 uW | routed netlist | decimator_flow |
-| Total power (goal) | 360 uW or less | 219.9 uW (186.0 + 33.9) | extracted and routed netlist | transfer and decimator_flow |
+| decimator_power | 360 uW or less | 60.9 uW | routed netlist | decimator_flow |
+| Total power (goal) | 360 uW or less | 248.3 uW (187.3 + 60.9) | extracted and routed netlist | transfer and decimator_flow |
 
 The model's inputs at each corner come from block runs with gibis_int1
 extracted, so the model rows depend on the drawn cell too.
@@ -272,20 +273,24 @@ transient, so the noise is an estimate. It adds the kT/C of the sampling
 capacitors of both integrators (both phases, both sides), the thermal and
 flicker noise of both OTAs from .noise of their integration-phase circuits,
 sampled and weighted by the CoI2 decimator, and the kT/C at the comparator's
-input referred through the loop by a seeded repeat of conversions. The
-StrongARM's own noise, the reference noise and switch charge injection are
-not included. The breakdown by source, in uV rms referred to the input, is
+input referred through the loop by a seeded repeat of conversions, together
+with the StrongARM's own input noise (its input-referred density in the
+integration phase from .noise over its integration time, 640 to 940 uV rms
+at its input). The reference noise and switch charge injection are not
+included. The breakdown by source, in uV rms referred to the input, is
 given below.
 
 | Corner | kT/C | OTA1 thermal | OTA1 flicker | OTA2 | Comparator | Total |
 |---|---|---|---|---|---|---|
-| tt | 16.9 | 11.1 | 19.0 | 1.4 | 4.1 | 28.1 |
-| ss_cold | 13.8 | 9.2 | 18.1 | 1.4 | 3.4 | 24.9 |
-| ss_hot | 17.2 | 11.9 | 19.7 | 1.5 | 3.4 | 29.0 |
-| ff_hot | 19.9 | 12.6 | 20.3 | 1.5 | 4.8 | 31.5 |
+| tt | 16.9 | 11.1 | 19.0 | 1.4 | 11.0 | 29.8 |
+| ss_cold | 13.9 | 9.2 | 18.1 | 1.4 | 6.8 | 25.6 |
+| ss_hot | 17.2 | 12.0 | 19.7 | 1.5 | 6.3 | 29.5 |
+| ff_hot | 19.9 | 12.6 | 20.3 | 1.5 | 10.7 | 32.9 |
 
 The limit is 40 uV. The worst corner is ff_hot, where the low capacitors raise
-kT/C.
+kT/C. The figures come from the model bench in the CI run of section 5. The
+plot below was made from the run of commit f73ad54, before the StrongARM's
+own noise was added.
 
 ![Noise budget](noise_budget.png)
 
@@ -311,20 +316,26 @@ clock's rising edge) moved the code at tt, so the ripple bench uses that edge.
 
 Power is given at tt. The analog power of each block was measured by `make
 block-power` (benches/block_power.sp, each block fed through its own meter,
-+0.4 V input, 128 cycles of a conversion, extracted, commit a7e592d). The
-switches' gate drive is drawn by the clock generator, so their own supply
-pins carry only leakage.
++0.4 V input, 128 cycles of a conversion, extracted int1, commit c92c1c3).
+The switches' gate drive is drawn by the clock generator, so the supply pins
+of gibis_sw1 and gibis_adder carry only their local gates of the input
+exchange and leakage.
 
 | Block | Power (uW) |
 |---|---|
 | gibis_int1 (OTA1 and CMFB) | 107.3 |
 | gibis_int2 (OTA2 and CMFB) | 17.9 |
 | gibis_bias | 32.2 |
-| gibis_clockgen (with the switch gate drive) | 22.6 |
-| gibis_comparator | 1.4 |
-| gibis_sw1, gibis_sw2, gibis_adder | 1.0 |
-| Reference (vrefp and vrefn) | 3.8 |
-| Analog total | 186.2 |
+| gibis_clockgen (with the switch gate drive) | 22.7 |
+| gibis_comparator | 1.5 |
+| gibis_sw1 (with its gates of the input exchange) | 1.8 |
+| gibis_adder and gibis_sw2 | 0.3 |
+| Reference (vrefp and vrefn) | 3.9 |
+| Analog total | 187.5 |
+
+In power-down the vdd current is 0.014 uA at tt and 2.26 uA at ff_hot
+(section 12), while the bench's 10 uA still enters ibias and about 2 uA flows
+between the reference pins through the vcmo divider.
 
 The decimator's power comes from the stock flow at the switching activity of
 a transistor conversion: the decisions of a conversion at +0.4 V at tt
@@ -334,9 +345,9 @@ gate-level netlist, and OpenROAD reports the power at the typical Liberty
 
 | Part | Power (uW) | Source |
 |---|---|---|
-| Analog | 186 | transfer bench at tt, extracted (section 5) |
-| Decimator | 33.9 uW | decimator_flow, routed netlist at tt_025C_1v80 |
-| Total | 219.9 uW (186.0 + 33.9) | limit 360 uW |
+| Analog | 187.3 | transfer bench at tt, extracted (section 5) |
+| Decimator | 60.9 | decimator_flow, routed netlist at tt_025C_1v80, default mode |
+| Total | 248.3 (187.3 + 60.9) | limit 360 uW |
 
 ## 10. Decimator
 
@@ -377,13 +388,14 @@ decimator_flow in the CI run of section 5).
 | Mismatches of the self-checking testbench (decimator_failures) | 0 | 0 |
 | Unknown output bits after reset, Icarus (decimator_unknowns) | 0 in 2096 samples | 0 |
 | Whole conversions and pairs compared (decimator_conversions) | 110 | 64 or more |
-| Worst setup slack, slow and fast, 5 % derate (decimator_setup_slack) | 2.401 ns (slow corner, 3.797 ns at the fast corner) | 0 ns or more |
-| Worst hold slack, slow and fast, 5 % derate (decimator_hold_slack) | 0.288 ns (fast corner, 0.914 ns at the slow corner) | 0 ns or more |
+| Worst setup slack, slow and fast, 5 % derate (decimator_setup_slack) | 1.391 ns (slow corner, 2.803 ns at the fast corner) | 0 ns or more |
+| Worst hold slack, slow and fast, 5 % derate (decimator_hold_slack) | 0.289 ns (fast corner, 0.932 ns at the slow corner) | 0 ns or more |
 | Routing DRC, antenna and unrouted nets (decimator_violations) | 0 (routing DRC 0, antenna nets 0, unrouted nets 0) | 0 |
-| Power at the default mode's activity (decimator_power) | 57.7 uW | 360 uW or less |
+| Power at the default mode's activity (decimator_power) | 60.9 uW | 360 uW or less |
 
 The power rose from 33.9 uW with the mode logic, because the flip-flops grew
-from 49 to 95 (27.3 uW in flip-flops and 22.3 uW in the clock tree). Most of
+from 49 to 95 (27.3 uW in flip-flops and 22.3 uW in the clock tree in a
+development run of the flow). Most of
 it could be won back by clock gating the registers that load once a
 conversion, which was not tried.
 
@@ -434,11 +446,51 @@ lines go to their rails, so every OTA tail and bias leg is off, clk is
 stopped at the clock generator's input by a NOR with pd, so both phases rest
 low and the comparator rests in reset, and the decimator is held in reset.
 
+The modes were proved as the following table shows. Transistor figures come
+from the CI run of section 5 (modes and powerdown benches, extracted
+gibis_int1) and from the make targets named, on commit c92c1c3, whose
+circuits are those of the CI run.
+
+| Figure | Result | Source |
+|---|---|---|
+| Offset-cancelling pair at +0.4 V, tt | code 11469, 0.2 LSB from the line | modes bench |
+| M = 128 at +0.4 V, tt | code 5731, 3.4 LSB of 244 uV below the line | modes bench |
+| Code at 0 V, three mismatch samples at tt, normal mode | 8191, 8205, 8196 | `make chop-mismatch` |
+| Code at 0 V, the same samples, pair | 8192 in every sample | `make chop-mismatch` |
+| vdd current in pd | 0.014 uA at tt (limit 1 uA), 2.26 uA at ff_hot | powerdown bench |
+| ibias pin and reference pins in pd | 9.96 to 9.97 uA, 1.75 to 2.19 uA | powerdown bench |
+| pd falling to both common modes within 5 mV of vcmo | 7.76 us (ff_hot) to 10.64 us (ss_cold) | powerdown bench |
+| First code after 50 us of pd at ss_cold | equal to the next code, 48.57 us after pd falls | `make wakeup` |
+
+The model gives the INL and noise of every mode at every corner from the CI
+run's block runs. INL is over +/-0.8 V in LSB of the mode's own code, and
+noise in uV rms at the input, estimated from .noise and kT/C.
+
+| Mode | INL | Noise |
+|---|---|---|
+| M = 128 | 2.27 to 2.45 LSB | 46.3 to 63.3 uV |
+| M = 256 | 1.13 to 1.36 LSB | 25.6 to 32.9 uV |
+| M = 512 | 0.74 to 0.93 LSB | 20.8 to 25.4 uV (0.76 to 0.81 of M = 256, limit 0.85) |
+| M = 1024 | 0.61 to 0.65 LSB | 17.9 to 21.2 uV |
+| Pair at M = 256 | 1.12 to 1.19 LSB | 14.5 to 20.7 uV (17.2 uV at tt, limit 22 uV) |
+
+An OTA1 input offset of 1, 2 and 3 mV moves the code of the normal mode by
+about 10.8, 21.7 and 32.5 LSB and leaves the pair's code where it was, to
+rounding. At M = 128 the comparator's noise dominates, because one count of
+B is 1.26 LSB of 244 uV there.
+
 ## 13. Open items
 
 The two rows of the drawn-block configuration (ota1_gain and ota1_ugb on
 signoff/int1.toml) stay on the pending list. signoff does not judge a row on
 a bench that holds a cell with no layout, and the bench's bias comes from
 gibis_bias, which is not drawn. The extracted gibis_int1 meets both rows at
-every corner (section 5). Random capacitor mismatch, switch charge injection
-and the StrongARM's own noise are not in the model.
+every corner (section 5). The wake-up after pd takes 10.64 us at ss_cold,
+against the 10 us of the 66-cycle hold, because OTA2's common mode settles
+3.1 mV below vcmo there; the first code after a long pd is still right at
+that corner (section 12). At the crossing ff, -40 C, 1.89 V the bit settles
+4.03 ns before dclk against the 4.5 ns row (the decimator's 3.5 ns budget
+covers it) and OTA1's common mode ends 5.8 mV above vcmo after start-up. A
+whole CI run took 236 min of CPU on this machine, against an aim of
+180 minutes. Random capacitor mismatch and switch charge injection are not
+in the model.

@@ -75,3 +75,15 @@ loads the routed decimator), took 36 min 40 s, with 13125 s of ngspice CPU
 and 251 min 34 s of user time for the same conversions, a third more than the
 first. The figures were equal, so the machine ran slower. That run missed the
 30-minute aim, and its CPU time would need 126 minutes on 2 cores.
+
+With the three modes, the whole of `.ci/run` on a clean clone of commit
+bd6bef0 took 38 min 41 s of wall time, 11185 s of ngspice CPU in the
+conversion runs (supply 5165 s, ripple 4435 s, transfer 857 s, the two mode
+conversions 727 s) and 236 min 34 s of user time (README, section 2.8). The
+machine ran slower than that of commit f73ad54: one conversion at tt took
+516 s on commit 6343962 and 424 s on commit bd6bef0, run side by side with
+nothing else running, against the 340 s to 363 s that the design review
+measured on commit 6343962. The lighter clock generator and the 10 ns step
+(note on the conversion step) are the changes behind the 18 %; the input
+exchange added about 9 % back. The aim of 180 minutes of CPU is not met on
+this machine and stands on the pending list.

@@ -78,6 +78,12 @@ load once per conversion, so clock gating would remove most of the increase.
 The run with mode pins shared the machine with other simulations, so its
 times are longer than the tools alone need.
 
+The decision's input budget was then cut from 4.5 ns to 3.5 ns, so that it
+covers the 4.03 ns lead of the comparator at the crossing ff, -40 C, 1.89 V.
+The CI run of commit bd6bef0 gave setup slack 1.391 ns (slow) and 2.803 ns
+(fast), hold slack 0.932 ns (slow) and 0.289 ns (fast), no violation, and
+60.9 uW, in 366 s of wall time and 552 s of tool CPU time.
+
 ## 5. Failures and fixes
 
 | Failure | Cause | Fix |
