@@ -69,12 +69,15 @@ def mode_inl(params, cycles, pair):
     return inl, result.peak_x1, result.peak_x2
 
 
-def code_offset(params, volts, pair):
-    """Mean change of the unrounded code at M = 256 from an OTA1 input offset."""
+def code_offsets(params, pair):
+    """Mean change of the unrounded code at M = 256 from each OTA1 input
+    offset of OFFSETS_MV, by millivolts."""
     inputs = np.linspace(-INL_SPAN, INL_SPAN, OFFSET_INPUTS)
     clean = loop.sweep(inputs, params, pair=pair).exact
-    moved = loop.sweep(inputs, loop.with_offset(params, volts), pair=pair).exact
-    return float(np.mean(moved - clean))
+    return {millivolts: float(np.mean(
+                loop.sweep(inputs, loop.with_offset(params, 1e-3 * millivolts), pair=pair).exact
+                - clean))
+            for millivolts in OFFSETS_MV}
 
 
 def write_table(path, full, line):
@@ -134,9 +137,10 @@ def modes(params, inputs):
         budget = noise_budget(params, inputs, cycles, pair)
         for part in ("ota1_flicker", "total"):
             figures[f"noise_{part}_uv_{name}".replace("_total", "")] = budget[part] * 1e6
+    offsets = {label: code_offsets(params, pair) for pair, label in ((False, "normal"), (True, "pair"))}
     for millivolts in OFFSETS_MV:
-        for pair, label in ((False, "normal"), (True, "pair")):
-            figures[f"offset_lsb_{label}_{millivolts}mv"] = code_offset(params, 1e-3 * millivolts, pair)
+        for label in ("normal", "pair"):
+            figures[f"offset_lsb_{label}_{millivolts}mv"] = offsets[label][millivolts]
     return figures
 
 

@@ -12,11 +12,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from conversions import (WaveformError, code_shift, read_conversions,  # noqa: E402
-                         read_wrdata, signal_name)
+                         read_wrdata, rising_edges, signal_name)
 from ideal import line_code  # noqa: E402
 
 VIN = 0.4
@@ -44,15 +42,21 @@ def figures(bench, records):
     return result
 
 
+def saved_columns(path, wanted):
+    """Time and the named columns of a wrdata file, each of which must be there."""
+    names, data = read_wrdata(path)
+    columns = {signal_name(name): index for index, name in enumerate(names)}
+    missing = [name for name in wanted if name not in columns]
+    if missing:
+        raise WaveformError(f"{path}: missing columns: {' '.join(missing)}")
+    return data[:, 0], [data[:, columns[name]] for name in wanted]
+
+
 def input_voltage(path):
     """Differential input from the saved sources inp_src and inn_src, which
     must hold one value through the run."""
-    names, data = read_wrdata(path)
-    columns = {signal_name(name): index for index, name in enumerate(names)}
-    missing = [name for name in ("inp_src", "inn_src") if name not in columns]
-    if missing:
-        raise WaveformError(f"{path}: missing columns: {' '.join(missing)}")
-    difference = data[:, columns["inp_src"]] - data[:, columns["inn_src"]]
+    _, (positive, negative) = saved_columns(path, ("inp_src", "inn_src"))
+    difference = positive - negative
     if difference.max() - difference.min() > 1e-6:
         raise WaveformError(f"{path}: the input moves during the run")
     return float(difference[-1])
@@ -71,18 +75,12 @@ def mode_figures(records, vin):
 
 def falling_edge(path, name):
     """Time at which the saved column name falls through half its peak."""
-    names, data = read_wrdata(path)
-    columns = {signal_name(vector): index for index, vector in enumerate(names)}
-    if name not in columns:
-        raise WaveformError(f"{path}: missing columns: {name}")
-    values = data[:, columns[name]]
+    time, (values,) = saved_columns(path, (name,))
     half = 0.5 * values.max()
-    falls = np.nonzero((values[:-1] > half) & (values[1:] <= half))[0]
+    falls = rising_edges(time, -values, -half)
     if half <= 0 or falls.size != 1:
         raise WaveformError(f"{path}: {name} falls {falls.size} times, expected once")
-    index = falls[0]
-    fraction = (values[index] - half) / (values[index] - values[index + 1])
-    return float(data[index, 0] + fraction * (data[index + 1, 0] - data[index, 0]))
+    return float(falls[0])
 
 
 def wakeup_figures(records, wake):

@@ -46,7 +46,7 @@ class Conversion:
 
 def widths(cycles, pair):
     """Bits of code and count that a conversion of the mode can set."""
-    offset, largest, _ = ideal.code_limits(cycles)
+    _, largest, _ = ideal.code_limits(cycles)
     biggest = ideal.full_count(cycles) * (2 if pair else 1)
     return int(largest).bit_length(), int(biggest).bit_length()
 
