@@ -34,7 +34,7 @@ test: $(COSIM)
 OSR     ?= 1
 CHOP    ?= 0
 
-convert: $(COSIM)
+convert: all
 	$(PYTHON) scripts/convert.py --corner $(CORNER) --vin $(VIN) --osr $(OSR) --chop $(CHOP) \
 	    --out $(BUILD)/signoff/convert
 
@@ -46,13 +46,13 @@ overrange: $(COSIM)
 # normal and in the offset-cancelling mode; the table is written to
 # build/chop_mismatch/spec/table.md
 .PHONY: chop-mismatch wakeup
-chop-mismatch: $(COSIM)
+chop-mismatch: all
 	signoff sim benches/chop_mismatch.toml zero --corner tt -j 6 --out $(BUILD)/chop_mismatch \
 	    || echo "chop-mismatch: a row missed, see the table"
 	cat $(BUILD)/chop_mismatch/spec/table.md
 
 # a conversion at ss_cold after 50 us of pd against the conversion after it
-wakeup: $(COSIM)
+wakeup: all
 	signoff sim benches/wakeup.toml wakeup --corner ss_cold --out $(BUILD)/wakeup \
 	    || echo "wakeup: a row missed, see the table"
 	cat $(BUILD)/wakeup/spec/table.md
@@ -88,7 +88,7 @@ plots:
 
 # supply power of each analog block at typical, printed as name_uw figures
 .PHONY: block-power
-block-power:
+block-power: all
 	signoff sim benches/block_power.toml block_power --corner tt
 
 # the ripple edge moved through the cycle in 12 steps; the table of shifts is
@@ -99,7 +99,7 @@ RIPPLE_JOBS    ?= 4
 RIPPLE_SOURCE  ?= commit $(shell git describe --always --dirty 2>/dev/null)
 SWEEP          := $(BUILD)/ripple_sweep
 
-ripple-sweep: $(COSIM)
+ripple-sweep: all
 	signoff sim signoff/gibis.toml ripple --corner $(RIPPLE_CORNERS) --samples 0 -j $(RIPPLE_JOBS) \
 	    --out $(SWEEP) --at ripple_edge=$$($(PYTHON) scripts/ripple_sweep.py edges)
 	$(PYTHON) scripts/ripple_sweep.py table $(SWEEP) "$(RIPPLE_SOURCE)" > $(SWEEP)/table.tmp

@@ -65,7 +65,7 @@ Rpd    pd_src   pd      1k
 + v(xadc.xloop.vcmo) i(vdd) i(vibias) i(vrefp) i(vrefn)
 + v(xadc.xloop.phi1) v(xadc.xloop.phi1d) v(xadc.xloop.phi2) v(xadc.xloop.phi2d)
 + v(xadc.xloop.phi1_b) v(xadc.xloop.phi1d_b) v(xadc.xloop.phi2_b) v(xadc.xloop.phi2d_b)
-+ v(xadc.xloop.strobe) v(xadc.dclk)
++ v(xadc.xloop.strobe) v(xadc.dclk) v(pd)
 
 .control
 tran 10n $&tstop 0 2n
@@ -110,33 +110,12 @@ let irefn_pd_ua = irefn*1e6
 * ------------------------------------------------------------------------------
 * Wake-up
 * ------------------------------------------------------------------------------
-* The common modes kick at every phase edge, so each is sampled once a cycle,
-* 2 ns before phi1 rises. Both must stay within 5 mV of vcmo from the sample
-* that sets the figure to the end of the run. The window is the startup
-* bench's, because OTA1's common mode settles 2.2 mV to 2.5 mV above vcmo at tt.
+* each output common mode less vcmo, for scripts/powerdown_post.py
+set wr_singlescale
+set wr_vecnames
 let err1 = (v(xadc.xloop.x1_p) + v(xadc.xloop.x1_n))/2 - v(xadc.xloop.vcmo)
 let err2 = (v(xadc.xloop.x2_p) + v(xadc.xloop.x2_n))/2 - v(xadc.xloop.vcmo)
-let k_first = ceil((tpd - tstart)/tclk)
-let k = floor((tstop - tstart)/tclk)
-let t = tstart + k*tclk - 2n
-meas tran last1 find err1 at=$&t
-meas tran last2 find err2 at=$&t
-let cm1_end_mv = 1000*last1
-let cm2_end_mv = 1000*last2
-let settled = -1
-while k >= k_first
-  let t = tstart + k*tclk - 2n
-  meas tran s1 find err1 at=$&t
-  meas tran s2 find err2 at=$&t
-  if abs(s1) > 5m
-    break
-  end
-  if abs(s2) > 5m
-    break
-  end
-  let settled = t
-  let k = k - 1
-end
+wrdata commons.txt err1 err2 v(xadc.xloop.phi2) v(pd)
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -150,13 +129,6 @@ if rest ge 0
   print clock_rest_mv
 else
   echo "error: clock outputs in power-down not measured"
-end
-print cm1_end_mv cm2_end_mv
-if settled gt 0
-  let wake_us = (settled - tpd)*1e6
-  print wake_us
-else
-  echo "error: a common mode ends more than 5 mV from vcmo"
 end
 .endc
 .end

@@ -65,7 +65,9 @@ LSB is 1.0 V/(32 M), and 0 V is code 32 M. M = 256 gives the code above
 exactly. An offset-cancelling pair forms count = B_A + (Bmax - B_B) from the
 registered counts of its two conversions and code round(80 count/(M - 1)) -
 8 M; valid rises once a pair. After pd falls the sequencer holds intrst high
-and valid low for 66 dclk cycles before the first counted conversion.
+and valid low for 66 dclk cycles before the first counted conversion. In every
+phi1 of that hold the resets also tie both summing nodes of each integrator to
+vcmi, because they float in power-down.
 
 The exchange cancels what the input swap does not reverse. With x1, x2 and y
 the loop's states and quantizer input, a pair computes u from B(u + d) and
@@ -494,7 +496,7 @@ The repository is laid out as follows.
 | model/ | numpy model of the converter's errors and noise, and its bench |
 | benches/ | ngspice decks of the rows, `convert.sp` behind `make convert` and the modes bench, the crossing corners (crossings.toml) and the configurations of the mode targets |
 | layout/ | Layout script of gibis_int1 (klayout.db) and its picture |
-| scripts/ | Ideal loop, conversion reader, figures of the conversion benches, crossings, ripple sweep and xtrtol tables, CPU time summary |
+| scripts/ | Ideal loop, conversion reader, figures of the conversion benches, crossings, ripple sweep and comparison tables, the power-down wake-up figures, CPU time summary |
 | signoff/ | Configurations (gibis.toml, int1.toml), the locked limits and the pending list |
 | tests/ | pytest tests, their input cases, the planted faults (tests/faults/) and the cosimulation smoke deck |
 | doc/ | Datasheet, design review record, notes on design failures, the plots' scripts (doc/plots/) and recorded tables (doc/data/) |

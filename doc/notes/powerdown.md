@@ -14,6 +14,20 @@ not from vdd, so they are listed beside the vdd current. vbn keeps its filter
 switches are 1/0.5 um, off in operation, and the op bench includes them in
 its margin loop.
 
+intrst is high in power-down, and while it is high XMRB bypasses XRF, the
+45 kOhm that filters vbn. When pd falls the bank on vbn then charges at the
+full bench current and settles with the reference diode, where through XRF
+it took a 1.2 us time constant at ss_cold after the current limit.
+
+When pd falls, the sequencer holds intrst high for 66 dclk cycles. In every
+phi1 of that hold the reset of gibis_sw1 and gibis_sw2 shorts each
+integrator's outputs and summing nodes together, and two small transmission
+gates on each block also tie both summing nodes to vcmi. The summing nodes
+float in power-down and at power-up, so without those gates their common mode
+returned only through the charge of Cs1 and took 4 us at ss_cold after vcmi
+was back. In a normal conversion the gates act in the phi1 of cycle 0 only,
+where the summing nodes already sit at vcmi.
+
 In gibis_clockgen clk passes a NOR with pd, so in power-down no internal node
 toggles, every phase and its delayed copy rest low, their complements high,
 and strobe and dclk low. The comparator then rests in reset.
@@ -32,57 +46,58 @@ figures are listed in the following table.
 | irefp_pd_ua, irefn_pd_ua | Current out of the vrefp source and into the vrefn source, each with its sense pin |
 | clock_rest_mv | Largest departure of any phase, strobe or dclk from its rest level over the same cycles |
 | cm1_end_mv, cm2_end_mv | Output common mode of each OTA less vcmo at the last sample |
-| wake_us | Time from the fall of pd to the start of the last unbroken run of samples with both output common modes within 5 mV of vcmo |
+| wake_us | Time from the fall of pd to the start of the last unbroken run of samples with both output common modes within 2 mV of vcmo (row powerdown_wakeup) |
+| wake_5mv_us | The same within the startup bench's 5 mV of vcmo |
 
-The common modes are sampled once a cycle, 2 ns before phi1 rises. The window
-is 5 mV, the startup bench's, because OTA1's common mode settles 2.2 mV to
-2.5 mV above vcmo at tt, so 2 mV could not be met.
+The deck writes both common-mode errors with phi2 and pd, and
+scripts/powerdown_post.py samples them once a cycle, 2 ns before phi2 falls,
+where both integrators have settled. An earlier form of the bench took the
+sample 2 ns before the clock input rose, by cycle count, which is the same
+instant within a cycle.
 
 ## 3. Results
 
-The bench gave the figures in the following table (`signoff sim CONFIG
-powerdown --corner NAME`, with a configuration that includes
-signoff/gibis.toml and adds the bench, gibis_int1 extracted). At the time of
-these runs the decimator did not yet hold intrst after pd falls, so the loop
-woke from the state that it held in power-down. The ss_hot and ff_hot rows
-were run with the slow late-phase NMOS of gibis_clockgen at 2.6 um in place
-of 3.4 um, a change that left the tt row as shown unchanged.
-
-| Corner | idd_pd_ua | ibias_pd_ua | irefp_pd_ua | irefn_pd_ua | clock_rest_mv | wake_us |
-|---|---|---|---|---|---|---|
-| tt | 0.014 | 9.97 | 1.99 | 1.99 | 0.0005 | 8.52 |
-| ss_cold | 0.0009 | 9.96 | 1.86 | 1.86 | 0.0003 | 10.64 |
-| ss_hot | 0.034 | 9.96 | 1.75 | 1.75 | 0.0012 | 9.13 |
-| ff_hot | 2.26 | 9.97 | 2.17 | 2.19 | 0.054 | 8.07 |
-
-The vdd current at ff_hot is the leakage of devices that are off, since no
-clock output moves and every bias line sits at its rail. The wake-up time at
-ss_cold misses 10 us. There the common mode of OTA2 approaches its final
-value of about -3 mV from below and leaves the 5 mV window late in the run,
-so the figure rests on the static offset of that common mode as much as on
-the recovery. Holding rst_n low for 66 cycles after pd falls, which resets
-both integrators in every phi1 as the sequencer will, gave the same wake-up
-time at ss_cold (10.79 us with the 2.6 um late stage). With the pull-down of
-vbn left out, the vdd current in power-down at tt rose to 3.25 uA and the
-wake-up time fell to 6.25 us, so the recovery of vbn through its filter takes
-about 2.3 us of the wake-up at tt.
+The figures of the CI run at every corner are in README section 2.10. With
+the pull-down of vbn left out, the vdd current in power-down at tt rose to
+3.25 uA (fault bias_pd_gate_missing). The vdd current at ff_hot is the
+leakage of devices that are off, since no clock output moves and every bias
+line sits at its rail.
 
 ## 4. Attempts on the wake-up time
 
-Two attempts on the 10 us wake-up at ss_cold are recorded here.
+The first landing of power-down missed 10 us at ss_cold (10.64 us within
+5 mV). Its common modes ended at +0.3 mV (OTA1) and -3.1 mV (OTA2) there, and
+at +2.6 mV and -1.0 mV at tt, so a 2 mV window was never entered at tt. Each
+attempt ran the powerdown bench at ss_cold, as in the table, with `signoff
+sim`. Attempts 3a to 4 ran on gibis_int1's extraction with its fingers joined
+into one instance a device (note on the fingers of the extracted first
+integrator), which gave the same B as Magic's netlist in a conversion at tt
+but was not kept.
 
-| Attempt | Change | tt | ss_cold | Kept |
-|---|---|---|---|---|
-| 1 | The design above (pd pulls every gate line to its rail) | 8.52 us | 10.64 us | yes |
-| 2 | vbn's 12.8 pF bank behind an NMOS switch (10/0.5 um) that opens in pd, so the bank keeps vbn's level and hands it back when pd falls | 8.52 us | 10.64 us | no |
+| Attempt | Change | ss_cold wake-up | Kept |
+|---|---|---|---|
+| 1 | The design of the first landing (pd pulls every gate line to its rail) | 10.64 us | replaced |
+| 2 | vbn's 12.8 pF bank behind an NMOS switch that opens in pd, the bank left floating | 10.64 us | no |
+| 3a | The bank fed from XRF in pd and joined to vbn through an NMOS switch (20/0.5 um) that pd opens, so the bench current keeps it charged | 8.82 us | no |
+| 3b | The summing nodes tied to vcmi in every reset phi1 (gibis_sw1, gibis_sw2) | 8.22 us with 3a | yes |
+| 3c | OTA2's loads 14 um in place of 13.3 um, the ratio of the load replica (5 uA against 2.857 uA at 8 um) | 7.31 us with 3a and 3b, OTA2 ends at -0.05 mV | yes |
+| 3d | 3b and 3c without 3a, and XMPB1 1 % wider so that both common modes end nearer vcmo | 9.13 us (2 mV: 10.95 us) | yes |
+| 4 | 3d and XMRB, which bypasses XRF while intrst is high | 7.76 us (2 mV: 8.98 us) | yes |
 
-Attempt 2 ran as `signoff sim signoff/gibis.toml powerdown --corner
-tt,ss_cold,ss_hot,ff_hot` on the tree of commit 030a7b0 with the switch added
-(every other figure within a few percent of the table above, ota1_settle and
-op met at tt and ss_hot). It changed nothing because the bench powers up in
-pd, so the bank starts empty and vbn still charges through XRF. The limit at
-ss_cold is the common mode of OTA2, which settles 3.1 mV below vcmo and so
-enters the 5 mV window late, and that is set by its switched-capacitor CMFB,
-not by the bias. The switch was taken out again, and the row stays on the
-pending list with its figure. `make wakeup` compares the first code after a
-long pd at ss_cold with the next one (README, section 2.9).
+Attempt 2 changed nothing because the bench powers up in pd, so the floating
+bank starts empty and vbn still charges through XRF. The summing nodes were
+the slowest state after vbn: at ss_cold their common mode rose from 0.15 V to
+vcmi over 4 us after vcmi returned, and the output common modes followed it.
+OTA2's loads were 5 % short of the tail current at vbp, and its common mode
+sat 1 mV to 3.2 mV below vcmo at every corner, so it entered the window late.
+Attempt 3a saved 1.8 us of the wake-up but cost the start-up as much: the
+switch's gate is pd_b, which rises with vdd, so at power-up the tail line
+waited for the supply, and the startup bench at ss_cold gave 8.19 us with 3a
+against 6.22 us without it. The start-up time is a locked row and a
+conversion bench's hold rests on it, so 3a was dropped. After 3d the output
+common modes settled with the CMFB's time constant of about 0.8 us once the
+bias was back, and the bias waited for vbn, which at ss_cold rose at the bench
+current and then with XRF's time constant. Attempt 4 removes that time
+constant during the hold and meets 10 us within 2 mV at every corner, and the
+row now takes the 2 mV window. The startup bench at ss_cold gave 6.83 us with
+it.
