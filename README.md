@@ -367,6 +367,8 @@ table below.
 | 0 V at tt in three mismatch samples, normal mode | codes 8191, 8205 and 8196 (unrounded -1.26, +13.18 and +3.77 LSB from 8192) | extracted int1 | `make chop-mismatch` on commit c92c1c3 |
 | 0 V at tt in the same three samples, offset-cancelling pair | code 8192 and count 32640 in every sample (B_A equal to B_B), 0 LSB from 8192; signoff prints the row as not measured because the three samples gave the same figure | extracted int1 | `make chop-mismatch` on commit c92c1c3 |
 | First conversion at +0.4 V after 50 us of pd at ss_cold, against the next one | both code 11468, B 21541, the first code 48.57 us after pd falls | extracted int1 | `make wakeup` on commit c92c1c3 |
+| Startup at the crossing ff, -40 C, 1.89 V | OTA1's common mode ends 5.25 mV and OTA2's 4.30 mV above vcmo, so no start-up time is printed (pending list) | extracted int1 | `signoff sim benches/crossings.toml startup --corner ff_cold_1v89` on commit f0761de |
+| Supply, ripple and transfer conversions at tt and ss_cold with gibis_int1's fingers joined into one instance a device | 16 % less CPU; two first conversions lost 213 and 170 counts of B to a jump of the comparator's latches in one time step, so the joined netlist was not kept (note on the fingers of the extracted first integrator) | extracted int1, fingers joined | `signoff sim` of the three benches both ways, before commit f0761de, on its circuits without XMRB (the target that ran them was not kept) |
 | Power by block at tt | gibis_int1 107.3 uW, gibis_bias 32.2 uW, gibis_clockgen 22.7 uW, gibis_int2 17.9 uW, reference 3.9 uW, gibis_sw1 1.8 uW, comparator 1.5 uW, adder 0.3 uW, gibis_sw2 0.0 uW, total 187.5 uW | extracted int1 | `make block-power` on commit c92c1c3 |
 
 The comparator, the latches and the clock generator draw 60 to 77 uW at the

@@ -1,0 +1,55 @@
+# Latch Jump in a Long Time Step
+
+## 1. Failure
+
+The CI run of commit 40032fa failed row supply_shift at ss_cold: the
+conversion at 1.89 V read B 21292 against 21541 at 1.71 V (156 LSB). The
+same deck, rerun with the comparator's nodes saved, gave the same count and
+showed the cause. 16 ns after dclk, in the middle of phi2 and within one
+time step of 2.7 ns that followed a step of 4.2 ns, the bit latch's held node
+went from 1.89 V to 0.06 V and bit rose, while the StrongARM and the SR latch
+kept their states and no input moved. The decimator had already counted the
+old bit and the DAC integrated the other reference for the rest of phi2, so
+the two disagreed once, six cycles into the conversion (about 249 counts of
+B). Two conversions on a netlist with gibis_int1's fingers joined had shown
+the same jump earlier (note on the fingers of the extracted first
+integrator), there with every latch of the comparator changing state in the
+same step.
+
+## 2. Cause
+
+Under trapezoidal integration a stiff node, whose time constant is far below
+the step, keeps its capacitor current from step to step with alternating
+sign and does not decay. The comparator's latch nodes rang by several
+millivolts to 80 mV from step to step through phi2. The bit latch holds its
+state through a minimum-size clocked keeper, and a companion current larger
+than the keeper can supply puts the solution on the latch's other branch. A
+circuit cannot do this, so it is a failure of the simulation, but it gives a
+wrong code in a bench.
+
+## 3. Fix
+
+signoff/gibis.toml sets `xmu=0.4` in its [spice] options. ngspice then blends
+the trapezoidal rule with backward Euler, and a stiff node's ringing falls by
+a third each step in place of persisting. `xmu=0.49` had damped the ringing
+by a quarter to two fifths only.
+
+With `xmu=0.4` the failing deck gave B 21541 for both conversions. The
+benches that had shown a jump, and two more, were rerun with the setting
+(`signoff sim signoff/gibis.toml BENCH --corner NAME --samples 0` on the
+circuits of commit 40032fa):
+
+| Bench | Corner | B | ngspice CPU |
+|---|---|---|---|
+| supply | tt | 21542, 21541 | 616 s |
+| supply | ss_cold | 21541, 21541 | 595 s |
+| supply | ff_hot | 21546, 21543 | 561 s |
+| ripple | ss_cold | 21541, 21541 | 568 s |
+| transfer | tt | codes 14335, 3277, 8601 | |
+
+The supply conversion at 1.71 V at ff_hot read 21547 in the failed CI run and
+21546 here, three to five counts above the others. Four reruns of that bench
+with one change of commit f0761de taken out at a time, and one on the
+circuits before it, each gave 21542 to 21544 against 21543 at 1.89 V, so no
+single change accounts for it and the spread is that of the solver between
+trajectories.
