@@ -20,7 +20,7 @@ Vm_int2   vdd vdd_int2   0
 Vm_adder  vdd vdd_adder  0
 Vm_comp   vdd vdd_comp   0
 
-xbias  vdd_bias vss ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo vss intrst gibis_bias
+xbias  vdd_bias vss ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo vss gibis_bias
 xclock vdd_clock vss clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b strobe dclk
 +      vss gibis_clockgen
 xsw1   vdd_sw1 vss phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d intrst bit bit_b

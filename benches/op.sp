@@ -18,7 +18,7 @@ vrefp   refp_src 0       1.4
 rrefp   refp_src vrefp_s 50
 vrefn   refn_src 0       0.4
 rrefn   refn_src vrefn_s 50
-xbias   vdd 0 ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo 0 0 gibis_bias
+xbias   vdd 0 ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo 0 gibis_bias
 vicm    vicm     0       {vicm}
 
 vphi1   phi1_src   0  0
@@ -99,7 +99,7 @@ vrefp   refp_src 0       1.4
 rrefp   refp_src vrefp_s 50
 vrefn   refn_src 0       0.4
 rrefn   refn_src vrefn_s 50
-xbias   vdd 0 ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo 0 0 gibis_bias
+xbias   vdd 0 ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo 0 gibis_bias
 vicm    vicm     0       {vicm}
 
 vphi1   phi1_src   0  pulse(0 {vdd} 2n 1n 1n {period/2 - 5n} {period})

@@ -12,7 +12,7 @@ rrefp   refp_src vrefp_s 50
 vrefn   refn_src 0       0.4
 rrefn   refn_src vrefn_s 50
 vdd     vdd      0       {vdd}
-xbias   vdd 0 ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo 0 0 gibis_bias
+xbias   vdd 0 ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo 0 gibis_bias
 
 * ------------------------------------------------------------------------------
 * clocks

@@ -1,7 +1,7 @@
 * ==============================================================================
 * gibis_bias.spice  Bias voltages from device replicas, vcmo divider
 * ==============================================================================
-.subckt gibis_bias vdd vss ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo pd intrst
+.subckt gibis_bias vdd vss ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo pd
 
 * ------------------------------------------------------------------------------
 * NMOS reference
@@ -15,12 +15,6 @@ XCBNA  vbn     vss     sky130_fd_pr__cap_mim_m3_1 w=40 l=40           $ four uni
 XCBNB  vbn     vss     sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCBNC  vbn     vss     sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCBND  vbn     vss     sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-
-* XRF is bypassed while intrst is high, so after power-up and power-down the
-* bank charges at the full bench current and then settles with the diode, in
-* place of XRF's 1.2 us time constant at ss_cold. In a conversion this is
-* cycle 0 only, and both ends sit at the same level.
-XMRB   ibias   intrst  vbn     vss  sky130_fd_pr__nfet_01v8    w=0.5   l=0.5  ad=0.15   as=0.15   pd=1.58   ps=1.58   $ small, under 0.1 mV of charge on vbn
 XRF2   ibias   vbn2    vss  sky130_fd_pr__res_high_po w=0.35 l=100    $ second integrator's own tail line
 XCBN2  vbn2    vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -36,7 +30,7 @@ XMNC   vcp     vbn     vss     vss  sky130_fd_pr__nfet_01v8    w=12    l=2    ad
 * PMOS load gate reference
 * ------------------------------------------------------------------------------
 * The diode is cascoded so that the load replica sits at the load Vsd.
-XMPB1  src_bp  vbp     vdd     vdd  sky130_fd_pr__pfet_01v8    w=8.08  l=1    ad=2.34   as=2.34   pd=16.74   ps=16.74  $ load density, 1 % wide to centre the output common modes
+XMPB1  src_bp  vbp     vdd     vdd  sky130_fd_pr__pfet_01v8    w=8     l=1    ad=2.32   as=2.32   pd=16.58   ps=16.58  $ load density
 XMPB2  vbp     vcp     src_bp  vdd  sky130_fd_pr__pfet_01v8    w=6     l=0.5  ad=1.74   as=1.74   pd=12.58   ps=12.58  $ cascode density
 XMNB   vbp     vbn     vss     vss  sky130_fd_pr__nfet_01v8    w=12    l=2    ad=3.48   as=3.48   pd=24.58   ps=24.58  $ tail density at 3 uA
 XCBP   vdd     vbp     sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ holds vbp against CMFB charge
@@ -86,8 +80,8 @@ XCMO   vcmo    vss     sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ decoupling for th
 * power-down
 * ------------------------------------------------------------------------------
 * Every gate line goes to the rail that turns its devices off, which stops each
-* OTA tail and every bias leg. intrst stays high in power-down and for the
-* wake-up hold, so the bank on vbn recharges through XMRB when pd falls.
+* OTA tail and every bias leg. The filter on vbn is left in place, so vbn still
+* recovers through XRF when pd falls.
 XMIP   pd_b    pd      vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMIN   pd_b    pd      vss     vss  sky130_fd_pr__nfet_01v8    w=0.42  l=0.15 ad=0.12   as=0.12   pd=1.42    ps=1.42
 XMSN   vbn     pd      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58   $ long channel keeps leakage off vbn

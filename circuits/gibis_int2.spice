@@ -19,8 +19,8 @@ XM4    out_n   vcn     x_n     vss  sky130_fd_pr__nfet_01v8    w=6.7   l=0.5  ad
 XM5    out_p   vcp     y_p     vdd  sky130_fd_pr__pfet_01v8    w=10    l=0.5  ad=2.9    as=2.9    pd=20.58   ps=20.58  $ OTA1 widths over six
 XM6    out_n   vcp     y_n     vdd  sky130_fd_pr__pfet_01v8    w=10    l=0.5  ad=2.9    as=2.9    pd=20.58   ps=20.58
 
-XM7    y_p     cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8    w=14    l=1    ad=4.06   as=4.06   pd=28.58   ps=28.58  $ 5 uA at vbp, the load replica scaled
-XM8    y_n     cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8    w=14    l=1    ad=4.06   as=4.06   pd=28.58   ps=28.58
+XM7    y_p     cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8    w=13.3  l=1    ad=3.857  as=3.857  pd=27.18   ps=27.18  $ OTA1 widths over six
+XM8    y_n     cmfb    vdd     vdd  sky130_fd_pr__pfet_01v8    w=13.3  l=1    ad=3.857  as=3.857  pd=27.18   ps=27.18
 
 * ------------------------------------------------------------------------------
 * switched-capacitor CMFB

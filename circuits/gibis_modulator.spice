@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Bias and clocks
 * ------------------------------------------------------------------------------
-xbias  vdd vss ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo pd intrst gibis_bias
+xbias  vdd vss ibias vrefp_s vrefn_s vbn vbn2 vcn vcp vbp vcmi vcmo pd gibis_bias
 xclock vdd vss clk phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b strobe dclk
 +      pd gibis_clockgen
 

@@ -48,12 +48,6 @@ XMr2  sum_p    rst_b   sum_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 
 XMr3  out_p    rst     out_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMr4  out_p    rst_b   out_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* common mode of the summing nodes, floating since power-down or power-up
-XMr5  sum_p    rst     vcmi  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ many resets in the wake-up hold
-XMr6  sum_p    rst_b   vcmi  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr7  sum_n    rst     vcmi  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr8  sum_n    rst_b   vcmi  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------

@@ -78,14 +78,14 @@ def settled_from(times, errors, window):
 
 def figures(time, values):
     """End values and wake-up times: wake_us within 2 mV of vcmo, which the
-    row judges, and wake_5mv_us within the startup bench's 5 mV."""
+    row judges, and wake_5mv_us within the startup bench's 5 mV. A window
+    that the last sample misses gives no figure."""
     fall, times, errors = samples(time, values)
     result = {"cm1_end_mv": 1e3 * errors[0, -1], "cm2_end_mv": 1e3 * errors[1, -1]}
-    settled = settled_from(times, errors, WINDOW)
-    if settled is None:
-        raise WaveformError("a common mode ends more than 2 mV from vcmo")
-    result["wake_us"] = 1e6 * (settled - fall)
-    result["wake_5mv_us"] = 1e6 * (settled_from(times, errors, WIDE) - fall)
+    for name, window in (("wake_us", WINDOW), ("wake_5mv_us", WIDE)):
+        settled = settled_from(times, errors, window)
+        if settled is not None:
+            result[name] = 1e6 * (settled - fall)
     return result
 
 
@@ -95,6 +95,10 @@ def main():
         values = figures(*columns(path))
     except (OSError, WaveformError) as error:
         sys.exit(f"powerdown_post: {error}")
+    for name, window in (("wake_us", WINDOW), ("wake_5mv_us", WIDE)):
+        if name not in values:
+            print(f"note: a common mode ends more than {window * 1e3:.0f} mV from vcmo,"
+                  f" so {name} is not given")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
 

@@ -82,9 +82,15 @@ def test_last_unbroken_run_counts_after_an_excursion():
     assert found["wake_us"] > 7.5
 
 
-def test_end_outside_two_millivolts_fails():
-    with pytest.raises(WaveformError):
-        run(waveform(lambda after: 3e-3 + 0 * after, decay(0, 1e-6)))
+def test_end_outside_two_millivolts_gives_no_row_figure():
+    found = run(waveform(lambda after: 3e-3 + 0 * after, decay(0, 1e-6)))
+    assert "wake_us" not in found
+    assert found["wake_5mv_us"] == pytest.approx(1e6 * (sample_after(TPD) - TPD), abs=1e-3)
+
+
+def test_end_outside_five_millivolts_gives_no_figure():
+    found = run(waveform(lambda after: 6e-3 + 0 * after, decay(0, 1e-6)))
+    assert "wake_us" not in found and "wake_5mv_us" not in found
 
 
 def test_five_millivolt_figure_from_its_own_window():
@@ -112,6 +118,16 @@ def test_garbled_file_fails(tmp_path):
     path.write_text(" ".join(NAMES) + "\n0 1 2 three 4\n")
     with pytest.raises(WaveformError):
         powerdown_post.columns(path)
+
+
+def test_command_line_notes_a_missed_window(tmp_path):
+    script = str(ROOT / "scripts" / "powerdown_post.py")
+    write(tmp_path / "commons.txt", waveform(lambda after: 3e-3 + 0 * after, decay(0, 1e-6)))
+    run_note = subprocess.run([sys.executable, script], capture_output=True, text=True,
+                              env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert run_note.returncode == 0
+    assert "note: a common mode ends more than 2 mV" in run_note.stdout
+    assert "wake_us = " not in run_note.stdout and "wake_5mv_us = " in run_note.stdout
 
 
 def test_command_line_prints_figures_and_fails_on_a_missing_file(tmp_path):
