@@ -340,12 +340,11 @@ severity, the fix taken into the design, and the test or run that covers it.
        phi1 overlapped intrst.
      - Serious
      - The sequencer holds intrst high and valid low for 66 dclk cycles after
-       pd falls. Each reset phi1 also ties the summing nodes to vcmi, and
-       OTA2's loads match the load replica, so both common modes are back
-       inside the hold (note on power-down).
+       pd falls.
      - decimator_bench (pd with its hold) and powerdown at every corner in
-       CI (row powerdown_wakeup, README section 2.10); ``make wakeup`` at
-       ss_cold (README, section 2.9).
+       CI; ``make wakeup`` at ss_cold (README, section 2.9). Row
+       powerdown_wakeup (2 mV of vcmo within 10 us) stays on the pending
+       list; a design that met it was withdrawn (note on power-down).
    * - DR30
      - Wider accumulators in the decision path would have taken the setup
        slack of the default mode below zero at the slow corner.

@@ -65,9 +65,7 @@ LSB is 1.0 V/(32 M), and 0 V is code 32 M. M = 256 gives the code above
 exactly. An offset-cancelling pair forms count = B_A + (Bmax - B_B) from the
 registered counts of its two conversions and code round(80 count/(M - 1)) -
 8 M; valid rises once a pair. After pd falls the sequencer holds intrst high
-and valid low for 66 dclk cycles before the first counted conversion. In every
-phi1 of that hold the resets also tie both summing nodes of each integrator to
-vcmi, because they float in power-down.
+and valid low for 66 dclk cycles before the first counted conversion.
 
 The exchange cancels what the input swap does not reverse. With x1, x2 and y
 the loop's states and quantizer input, a pair computes u from B(u + d) and
@@ -105,16 +103,20 @@ datasheet (doc/datasheet.md) gives the same figures with plots, the noise
 budget and the power by block.
 
 Unless a row says otherwise, a figure was made by the whole sign-off run of CI
-(`.ci/run` on a clean clone of commit bd6bef0, `signoff run` on
+(`.ci/run` on a clean clone of commit c835d1f, `signoff run` on
 signoff/gibis.toml and signoff/int1.toml), and the Run column names the bench
 and corners. Corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and
 cap high), ss_hot (1.71 V, 85 C, res and cap high) and ff_hot (1.89 V, 85 C,
 res and cap low). signoff/gibis.toml ended SIGNOFF OPEN: every row of the
 specification, the total-power goal and all six planted faults passed, and
-the one open item is the project row powerdown_wakeup (10.64 us at ss_cold
-against 10 us, section 2.10), which stands on the pending list, so the
+the one open item is the project row powerdown_wakeup (both output common
+modes within 2 mV of vcmo within 10 us of pd falling, given only at ss_hot,
+section 2.10), which stands on the pending list, so the
 converter with its modes is not signed off. signoff/int1.toml ended SIGNOFF
-OPEN, because its two OTA1 rows are on the pending list (section 2.3).
+OPEN, because its two OTA1 rows are on the pending list (section 2.3). The
+circuits and simulator settings are those of commit bd6bef0, and every figure
+of the rows below equals that of its CI run; only the power-down bench's
+wake-up measure changed.
 
 ### 2.2 Rows of the specification
 
@@ -297,7 +299,7 @@ design review record in doc/). They come from the same CI run.
 | pair_conversion | 16 LSB or less | 0.2 LSB (code 11469, count 43085) | extracted int1 | modes at tt, chop 1 |
 | osr128_conversion | 8 LSB or less (244 uV LSB) | 3.4 LSB (code 5731, B 5362, line 5734.4) | extracted int1 | modes at tt, osr 00 |
 | powerdown_current | 1 uA or less at tt | 0.014 uA (0.0009 to 2.26 uA at the other corners, ff_hot the highest) | extracted int1 | powerdown at each corner |
-| powerdown_wakeup | 10 us or less | 7.76 us (ff_hot) to 10.64 us (ss_cold), missed at ss_cold and on the pending list | extracted int1 | powerdown at each corner |
+| powerdown_wakeup | 10 us or less, within 2 mV of vcmo | 11.40 us at ss_hot; no figure at tt, ss_cold and ff_hot, where a common mode ends 2.2 mV to 3.0 mV from vcmo; on the pending list | extracted int1 | powerdown at each corner |
 | powerdown_clock_rest | 10 mV or less | 0.054 mV (ff_hot) or less | extracted int1 | powerdown at each corner |
 | noise_ratio_m512 | 0.85 or less | 0.763 (tt) to 0.812 (ss_cold) | model | model at each corner |
 | noise_pair | 22 uV or less at tt | 17.2 uV (14.5 to 20.7 uV over the corners) | model | model at each corner |
@@ -317,31 +319,35 @@ design review record in doc/). They come from the same CI run.
 
 ### 2.8 CI time
 
-The whole of `.ci/run` ran once on a clean clone of commit bd6bef0, on this
-machine with 8 cores, HOME an empty folder, and nothing else running, with
-gibis_int1 extracted in every bench that holds it. It took 38 min 41 s of
-wall time. The conversion runs printed 11185 s of ngspice CPU time (supply
-5165 s in 7 runs, ripple 4435 s in 7 runs, transfer 857 s, modes 727 s in
-2 runs); the other 110 runs (short benches, the model bench, the decimator
-bench and flow, mismatch samples and fault runs) print none. The shell's
-`times` counted 236 min 34 s of user time and 1 min 11 s of system time over
-every process of the run.
+The whole of `.ci/run` ran on clean clones on this machine with 8 cores, HOME
+an empty folder and nothing else running, with gibis_int1 extracted in every
+bench that holds it. On commit c835d1f, whose circuits are those of commit
+bd6bef0, it took 32 min 55 s of wall time; the conversion runs printed 8795 s
+of ngspice CPU time (supply 3485 s in 7 runs, ripple 3883 s in 7 runs,
+transfer 759 s, modes 669 s in 2 runs), and the shell's `times` counted
+191 min 0 s of user time and 1 min 33 s of system time over every process of
+the run. The other 110 runs (short benches, the model bench, the decimator
+bench and flow, mismatch samples and fault runs) print no CPU time; the
+decimator flow alone took about 10 minutes of CPU in a run of its own.
 
-That is above the aim of 180 minutes, which is stated on the speed of the
-machine of the earlier CI runs. This machine ran slower. The same conversion
-at tt at +0.4 V, run side by side on it with nothing else running, took
-516 s of ngspice CPU on commit 6343962 (before the modes) and 424 s on commit
-bd6bef0, 18 % less, where the design review measured 340 s to 363 s for one
-conversion on commit 6343962. Scaled by that ratio, the run would take about
-160 to 170 minutes of CPU on the earlier machine, but that is an estimate,
-and the measured figure stands on the pending list. The table gives the
-earlier runs for comparison.
+That is above the aim of 180 minutes, and the item stands on the pending
+list. Two runs of withdrawn designs (commits 40032fa and a5d21f0, the wake-up
+attempt with and without `xmu=0.4`) took 190 min 12 s and 189 min 8 s. Two
+levers on the conversions were measured and not kept: ngspice's device bypass
+(`.option bypass=1`) cut one conversion at tt from 320 s to 243 s but moved B
+from 21541 to 21543, and joining gibis_int1's extracted fingers cut one from
+294 s to 248 s at the same B but showed latch jumps in two of fourteen
+conversions (notes on the fingers of the extracted first integrator and on the
+latch jump). The table gives the CI runs.
 
 | Commit | Wall time | ngspice CPU (supply, ripple, transfer, modes) | User time (`times`) |
 |---|---|---|---|
 | f73ad54 | 28 min 29 s | 9908 s (4580 s, 4443 s, 884 s, none) | 191 min 38 s |
 | 96568c0 | 36 min 40 s | 13125 s (6084 s, 5908 s, 1133 s, none) | 251 min 34 s |
 | bd6bef0 | 38 min 41 s | 11185 s (5165 s, 4435 s, 857 s, 727 s) | 236 min 34 s |
+| 40032fa | 33 min 14 s | 9029 s (4197 s, 3517 s, 687 s, 628 s) | 190 min 12 s |
+| a5d21f0 | 32 min 00 s | 8967 s (3862 s, 3546 s, 824 s, 735 s) | 189 min 8 s |
+| c835d1f | 32 min 55 s | 8795 s (3485 s, 3883 s, 759 s, 669 s) | 191 min 0 s |
 
 Two changes cut the CPU of every conversion: the clock generator has 72
 transistors in place of 106 and 8 stages from clk to phi1d in place of 11
@@ -367,8 +373,7 @@ table below.
 | 0 V at tt in three mismatch samples, normal mode | codes 8191, 8205 and 8196 (unrounded -1.26, +13.18 and +3.77 LSB from 8192) | extracted int1 | `make chop-mismatch` on commit c92c1c3 |
 | 0 V at tt in the same three samples, offset-cancelling pair | code 8192 and count 32640 in every sample (B_A equal to B_B), 0 LSB from 8192; signoff prints the row as not measured because the three samples gave the same figure | extracted int1 | `make chop-mismatch` on commit c92c1c3 |
 | First conversion at +0.4 V after 50 us of pd at ss_cold, against the next one | both code 11468, B 21541, the first code 48.57 us after pd falls | extracted int1 | `make wakeup` on commit c92c1c3 |
-| Startup at the crossing ff, -40 C, 1.89 V | OTA1's common mode ends 5.25 mV and OTA2's 4.30 mV above vcmo, so no start-up time is printed (pending list) | extracted int1 | `signoff sim benches/crossings.toml startup --corner ff_cold_1v89` on commit f0761de |
-| Supply, ripple and transfer conversions at tt and ss_cold with gibis_int1's fingers joined into one instance a device | 16 % less CPU; two first conversions lost 213 and 170 counts of B to a jump of the comparator's latches in one time step, so the joined netlist was not kept (note on the fingers of the extracted first integrator) | extracted int1, fingers joined | `signoff sim` of the three benches both ways, before commit f0761de, on its circuits without XMRB (the target that ran them was not kept) |
+| Supply, ripple and transfer conversions at tt and ss_cold with gibis_int1's fingers joined into one instance a device | 16 % less CPU; two first conversions lost 213 and 170 counts of B to a jump of the comparator's latches in one time step, so the joined netlist was not kept (note on the fingers of the extracted first integrator) | extracted int1, fingers joined | `signoff sim` of the three benches both ways, before commit f0761de, on the wake-up attempt's circuits without XMRB, since withdrawn (the target that ran them was not kept) |
 | Power by block at tt | gibis_int1 107.3 uW, gibis_bias 32.2 uW, gibis_clockgen 22.7 uW, gibis_int2 17.9 uW, reference 3.9 uW, gibis_sw1 1.8 uW, comparator 1.5 uW, adder 0.3 uW, gibis_sw2 0.0 uW, total 187.5 uW | extracted int1 | `make block-power` on commit c92c1c3 |
 
 The comparator, the latches and the clock generator draw 60 to 77 uW at the
@@ -390,17 +395,24 @@ B 5362 (exact 5731.28, line 5734.4, 3.1 LSB of 244 uV below it). The
 power-down bench ran at every corner in CI, with the figures below (vdd
 current averaged over 13 cycles with pd high and the clock running, the
 currents of the bench's pins beside it, and the time from the fall of pd
-until both OTA output common modes stay within 5 mV of vcmo).
+until both OTA output common modes stay within 5 mV and within 2 mV of vcmo,
+sampled 2 ns before phi2 falls by scripts/powerdown_post.py).
 
-| Corner | vdd current (uA) | ibias pin (uA) | vrefp, vrefn pins (uA) | Wake-up (us) | Common modes at the end, OTA1 and OTA2 (mV from vcmo) |
-|---|---|---|---|---|---|
-| tt | 0.014 | 9.97 | 1.99, 1.99 | 8.52 | +2.6, -1.0 |
-| ss_cold | 0.0009 | 9.96 | 1.86, 1.86 | 10.64 | +0.3, -3.1 |
-| ss_hot | 0.034 | 9.96 | 1.75, 1.75 | 9.13 | +0.7, -1.9 |
-| ff_hot | 2.26 | 9.97 | 2.17, 2.19 | 7.76 | +1.6, -3.0 |
+| Corner | vdd current (uA) | ibias pin (uA) | vrefp, vrefn pins (uA) | Wake-up within 5 mV (us) | Within 2 mV (us) | Common modes at the end, OTA1 and OTA2 (mV from vcmo) |
+|---|---|---|---|---|---|---|
+| tt | 0.014 | 9.97 | 1.99, 1.99 | 8.52 | none | +2.19, -1.44 |
+| ss_cold | 0.0009 | 9.96 | 1.86, 1.86 | 10.64 | none | +0.30, -2.98 |
+| ss_hot | 0.034 | 9.96 | 1.75, 1.75 | 9.13 | 11.40 | +1.01, -1.62 |
+| ff_hot | 2.26 | 9.97 | 2.17, 2.19 | 7.76 | none | +1.63, -2.85 |
 
-The wake-up time at ss_cold misses the 10 us of the 66-cycle hold (pending
-list, note on power-down). The wake-up target shows what that costs a code:
+The row powerdown_wakeup asks for both common modes within 2 mV of vcmo
+within the 10 us of the 66-cycle hold, and stands on the pending list. A
+design that met it at every corner (7.46 us to 8.98 us within 2 mV, the
+summing nodes tied to vcmi in every reset phi1, OTA2's loads at the load
+replica's ratio, vbp centred and XRF bypassed while intrst is high) was
+withdrawn, because the CI runs of its conversions showed the comparator's bit
+latch jumping to its other state within one time step (notes on power-down and
+on the latch jump). The wake-up target shows what that costs a code:
 after 50 us of pd at ss_cold the first code (11468, B 21541) equals the next
 one, and it is ready 48.57 us after pd falls (`make wakeup`, section 2.9).
 The two mismatch-sample targets show the offset cancelling on transistors:

@@ -155,7 +155,7 @@ for 66 cycles (10.0 us).
 
 The table gives every row of the specification with its limit, result,
 source and run. Unless a row names another run, the figure comes from the CI
-run (`.ci/run`) on a clean clone of commit bd6bef0, which ran `signoff run`
+run (`.ci/run`) on a clean clone of commit c835d1f, which ran `signoff run`
 on signoff/gibis.toml and signoff/int1.toml. "Extracted" means that
 gibis_int1 is the netlist that Magic extracted from its drawn layout
 (capacitance only), with every other block on its schematic. The decimator
@@ -460,6 +460,7 @@ circuits are those of the CI run.
 | vdd current in pd | 0.014 uA at tt (limit 1 uA), 2.26 uA at ff_hot | powerdown bench |
 | ibias pin and reference pins in pd | 9.96 to 9.97 uA, 1.75 to 2.19 uA | powerdown bench |
 | pd falling to both common modes within 5 mV of vcmo | 7.76 us (ff_hot) to 10.64 us (ss_cold) | powerdown bench |
+| pd falling to both common modes within 2 mV of vcmo | 11.40 us at ss_hot; a common mode ends 2.2 mV to 3.0 mV from vcmo at the other corners | powerdown bench |
 | First code after 50 us of pd at ss_cold | equal to the next code, 48.57 us after pd falls | `make wakeup` |
 
 The model gives the INL and noise of every mode at every corner from the CI
@@ -485,12 +486,12 @@ The two rows of the drawn-block configuration (ota1_gain and ota1_ugb on
 signoff/int1.toml) stay on the pending list. signoff does not judge a row on
 a bench that holds a cell with no layout, and the bench's bias comes from
 gibis_bias, which is not drawn. The extracted gibis_int1 meets both rows at
-every corner (section 5). The wake-up after pd takes 10.64 us at ss_cold,
-against the 10 us of the 66-cycle hold, because OTA2's common mode settles
-3.1 mV below vcmo there; the first code after a long pd is still right at
-that corner (section 12). At the crossing ff, -40 C, 1.89 V the bit settles
+every corner (section 5). The wake-up after pd does not bring both output
+common modes within 2 mV of vcmo inside the 10 us of the 66-cycle hold
+(10.64 us within 5 mV at ss_cold), because they settle 2 mV to 3 mV from
+vcmo; the first code after a long pd is still right at ss_cold (section 12). At the crossing ff, -40 C, 1.89 V the bit settles
 4.03 ns before dclk against the 4.5 ns row (the decimator's 3.5 ns budget
 covers it) and OTA1's common mode ends 5.8 mV above vcmo after start-up. A
-whole CI run took 236 min of CPU on this machine, against an aim of
-180 minutes. Random capacitor mismatch and switch charge injection are not
+whole CI run took 192.5 min of CPU (user and system) on this machine,
+against an aim of 180 minutes. Random capacitor mismatch and switch charge injection are not
 in the model.

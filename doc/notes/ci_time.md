@@ -87,3 +87,11 @@ measured on commit 6343962. The lighter clock generator and the 10 ns step
 (note on the conversion step) are the changes behind the 18 %; the input
 exchange added about 9 % back. The aim of 180 minutes of CPU is not met on
 this machine and stands on the pending list.
+
+On a faster machine, the whole of `.ci/run` on a clean clone of commit
+c835d1f (circuits of commit bd6bef0) took 32 min 55 s of wall time, 8795 s of
+ngspice CPU in the conversion runs and 191 min 0 s of user time, still above
+the aim. Device bypass (`.option bypass=1`) cut one conversion at tt by 24 %
+but moved B by two counts, and joining gibis_int1's extracted fingers cut one
+by 16 % but showed latch jumps (notes on the fingers of the extracted first
+integrator and on the latch jump), so neither was kept.

@@ -26,7 +26,8 @@ One conversion at +0.4 V at tt gave B 21542 with either netlist, in 294 s of
 ngspice CPU with the fingers and 248 s with them joined (16 % less), with the
 same number of timepoints. The supply, ripple and transfer conversions at tt
 and ss_cold were then run both ways on the circuits of this change before the
-bypass of XRF was added (the make target that ran them was not kept).
+bypass of XRF was added (the make target that ran them was not kept). Those
+circuit changes were later withdrawn (note on power-down).
 
 | Bench | Corner | B, fingers | B, joined |
 |---|---|---|---|
@@ -53,6 +54,4 @@ ringing by a quarter to two fifths only.
 
 The joined netlist is not kept, and signoff/gibis.toml simulates Magic's
 netlist as before. CI's CPU stays as measured (README section 2.8). The same
-jump is possible on any netlist, so a conversion bench that reads a code far
-from the line is checked for a bit that changes while phi2 is high before the
-circuit is suspected.
+jump later appeared with Magic's netlist (note on the latch jump).

@@ -27,17 +27,14 @@ than the keeper can supply puts the solution on the latch's other branch. A
 circuit cannot do this, so it is a failure of the simulation, but it gives a
 wrong code in a bench.
 
-## 3. Fix
+## 3. Attempt and decision
 
-signoff/gibis.toml sets `xmu=0.4` in its [spice] options. ngspice then blends
-the trapezoidal rule with backward Euler, and a stiff node's ringing falls by
-a third each step in place of persisting. `xmu=0.49` had damped the ringing
-by a quarter to two fifths only.
-
-With `xmu=0.4` the failing deck gave B 21541 for both conversions. The
-benches that had shown a jump, and two more, were rerun with the setting
-(`signoff sim signoff/gibis.toml BENCH --corner NAME --samples 0` on the
-circuits of commit 40032fa):
+signoff/gibis.toml was given `xmu=0.4` in its [spice] options, so ngspice
+blends the trapezoidal rule with backward Euler and a stiff node's ringing
+falls by a third each step. With it the failing deck gave B 21541 for both
+conversions, and reruns of the benches that had shown a jump gave the table
+below (`signoff sim signoff/gibis.toml BENCH --corner NAME --samples 0` on the
+circuits of commit 40032fa).
 
 | Bench | Corner | B | ngspice CPU |
 |---|---|---|---|
@@ -47,9 +44,16 @@ circuits of commit 40032fa):
 | ripple | ss_cold | 21541, 21541 | 568 s |
 | transfer | tt | codes 14335, 3277, 8601 | |
 
-The supply conversion at 1.71 V at ff_hot read 21547 in the failed CI run and
-21546 here, three to five counts above the others. Four reruns of that bench
-with one change of commit f0761de taken out at a time, and one on the
-circuits before it, each gave 21542 to 21544 against 21543 at 1.89 V, so no
-single change accounts for it and the spread is that of the solver between
-trajectories.
+The whole CI run with the setting (commit a5d21f0) still failed. The rippled
+conversion of mismatch sample 3 lost 33 counts of B, the startup bench at
+ff_hot read 19.55 us, and row powerdown_current failed without its planted
+fault. The setting was taken out again, together with the circuit changes of
+the wake-up attempts (note on power-down), whose CI conversions showed jumps
+that the CI runs of the earlier circuits never did. The converter keeps the
+circuits and simulator settings of the specification's landing, which
+reproduce the conversions of its CI runs.
+
+The same jump remains possible on any netlist. A conversion bench that reads
+a code far from the line is first checked for a bit that changes while phi2
+is high. A stronger keeper in the bit latch, which would not slow the latch
+because the keeper is clocked off while the latch is open, was not tried.

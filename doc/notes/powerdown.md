@@ -14,19 +14,8 @@ not from vdd, so they are listed beside the vdd current. vbn keeps its filter
 switches are 1/0.5 um, off in operation, and the op bench includes them in
 its margin loop.
 
-intrst is high in power-down, and while it is high XMRB bypasses XRF, the
-45 kOhm that filters vbn. When pd falls the bank on vbn then charges at the
-full bench current and settles with the reference diode, where through XRF
-it took a 1.2 us time constant at ss_cold after the current limit.
-
-When pd falls, the sequencer holds intrst high for 66 dclk cycles. In every
-phi1 of that hold the reset of gibis_sw1 and gibis_sw2 shorts each
-integrator's outputs and summing nodes together, and two small transmission
-gates on each block also tie both summing nodes to vcmi. The summing nodes
-float in power-down and at power-up, so without those gates their common mode
-returned only through the charge of Cs1 and took 4 us at ss_cold after vcmi
-was back. In a normal conversion the gates act in the phi1 of cycle 0 only,
-where the summing nodes already sit at vcmi.
+When pd falls, the sequencer holds intrst high for 66 dclk cycles, and every
+phi1 of that hold resets both integrators.
 
 In gibis_clockgen clk passes a NOR with pd, so in power-down no internal node
 toggles, every phase and its delayed copy rest low, their complements high,
@@ -46,7 +35,7 @@ figures are listed in the following table.
 | irefp_pd_ua, irefn_pd_ua | Current out of the vrefp source and into the vrefn source, each with its sense pin |
 | clock_rest_mv | Largest departure of any phase, strobe or dclk from its rest level over the same cycles |
 | cm1_end_mv, cm2_end_mv | Output common mode of each OTA less vcmo at the last sample |
-| wake_us | Time from the fall of pd to the start of the last unbroken run of samples with both output common modes within 2 mV of vcmo (row powerdown_wakeup) |
+| wake_us | Time from the fall of pd to the start of the last unbroken run of samples with both output common modes within 2 mV of vcmo (row powerdown_wakeup), not given where a common mode ends outside 2 mV |
 | wake_5mv_us | The same within the startup bench's 5 mV of vcmo |
 
 The deck writes both common-mode errors with phi2 and pd, and
@@ -76,13 +65,13 @@ but was not kept.
 
 | Attempt | Change | ss_cold wake-up | Kept |
 |---|---|---|---|
-| 1 | The design of the first landing (pd pulls every gate line to its rail) | 10.64 us | replaced |
+| 1 | The design of the first landing (pd pulls every gate line to its rail) | 10.64 us | yes, again |
 | 2 | vbn's 12.8 pF bank behind an NMOS switch that opens in pd, the bank left floating | 10.64 us | no |
 | 3a | The bank fed from XRF in pd and joined to vbn through an NMOS switch (20/0.5 um) that pd opens, so the bench current keeps it charged | 8.82 us | no |
-| 3b | The summing nodes tied to vcmi in every reset phi1 (gibis_sw1, gibis_sw2) | 8.22 us with 3a | yes |
-| 3c | OTA2's loads 14 um in place of 13.3 um, the ratio of the load replica (5 uA against 2.857 uA at 8 um) | 7.31 us with 3a and 3b, OTA2 ends at -0.05 mV | yes |
-| 3d | 3b and 3c without 3a, and XMPB1 1 % wider so that both common modes end nearer vcmo | 9.13 us (2 mV: 10.95 us) | yes |
-| 4 | 3d and XMRB, which bypasses XRF while intrst is high | 7.76 us (2 mV: 8.98 us) | yes |
+| 3b | The summing nodes tied to vcmi in every reset phi1 (gibis_sw1, gibis_sw2) | 8.22 us with 3a | withdrawn |
+| 3c | OTA2's loads 14 um in place of 13.3 um, the ratio of the load replica (5 uA against 2.857 uA at 8 um) | 7.31 us with 3a and 3b, OTA2 ends at -0.05 mV | withdrawn |
+| 3d | 3b and 3c without 3a, and XMPB1 1 % wider so that both common modes end nearer vcmo | 9.13 us (2 mV: 10.95 us) | withdrawn |
+| 4 | 3d and XMRB, which bypasses XRF while intrst is high | 7.76 us (2 mV: 8.98 us) | withdrawn |
 
 Attempt 2 changed nothing because the bench powers up in pd, so the floating
 bank starts empty and vbn still charges through XRF. The summing nodes were
@@ -97,7 +86,18 @@ against 6.22 us without it. The start-up time is a locked row and a
 conversion bench's hold rests on it, so 3a was dropped. After 3d the output
 common modes settled with the CMFB's time constant of about 0.8 us once the
 bias was back, and the bias waited for vbn, which at ss_cold rose at the bench
-current and then with XRF's time constant. Attempt 4 removes that time
-constant during the hold and meets 10 us within 2 mV at every corner, and the
-row now takes the 2 mV window. The startup bench at ss_cold gave 6.83 us with
-it.
+current and then with XRF's time constant. Attempt 4 removed that time constant during the hold and met 10 us within
+2 mV at every corner (7.46 us at tt to 8.98 us at ss_cold), and the startup
+bench at ss_cold gave 6.83 us with it.
+
+The CI run of the design with attempts 3b, 3c, 3d and 4 (commit 40032fa)
+failed row supply_shift at ss_cold, because the comparator's bit latch jumped
+to its other state within one time step in a conversion (note on the latch
+jump). The same jump had appeared in two of fourteen conversions on the
+joined-finger netlist and in none of the CI runs of the circuits before this
+change. Damping the trapezoidal rule (`xmu=0.4`) did not remove it and broke
+other rows (commit a5d21f0). Until the simulation holds a latched state, the
+circuits of the specification's landing are kept, the row takes the 2 mV
+window that the wake-up was asked to meet, and it stands on the pending list
+with the figures of the CI run (README section 2.10). Attempt 4 is the
+design to take up again.
