@@ -22,8 +22,7 @@ from conversions import WaveformError, read_wrdata, rising_edges, signal_name  #
 
 COLUMNS = ("err1", "err2", "phi2", "pd")
 LEAD    = 2e-9
-WINDOW  = 2e-3
-WIDE    = 5e-3
+WINDOWS = (("wake_us", 2e-3), ("wake_5mv_us", 5e-3))
 
 
 def columns(path):
@@ -82,7 +81,7 @@ def figures(time, values):
     that the last sample misses gives no figure."""
     fall, times, errors = samples(time, values)
     result = {"cm1_end_mv": 1e3 * errors[0, -1], "cm2_end_mv": 1e3 * errors[1, -1]}
-    for name, window in (("wake_us", WINDOW), ("wake_5mv_us", WIDE)):
+    for name, window in WINDOWS:
         settled = settled_from(times, errors, window)
         if settled is not None:
             result[name] = 1e6 * (settled - fall)
@@ -95,7 +94,7 @@ def main():
         values = figures(*columns(path))
     except (OSError, WaveformError) as error:
         sys.exit(f"powerdown_post: {error}")
-    for name, window in (("wake_us", WINDOW), ("wake_5mv_us", WIDE)):
+    for name, window in WINDOWS:
         if name not in values:
             print(f"note: a common mode ends more than {window * 1e3:.0f} mV from vcmo,"
                   f" so {name} is not given")
