@@ -468,3 +468,9 @@ that covers it.
      - Minor
      - valid behaves the same in every mode (pin table of the datasheet).
      - decimator_bench in CI.
+   * - DR42
+     - From unknown registers, rst_n alone kept logic simulation's outputs
+       unknown; power-down current was given as under 1 uA at every corner.
+     - Minor
+     - Datasheet: pd high before rst_n rises there; 2.26 uA at ff_hot.
+     - Datasheet sections 2, 4, 12.

@@ -100,9 +100,9 @@ For M cycles a conversion the code is round(160 B/(M - 1)) - 8 M, limited to
 0 to 64 M - 1, where B is the double sum of decisions 0 to M - 2. A pair
 forms count = B_A + (M (M - 1)/2 - B_B) from its two conversions, the second
 with the input exchanged, and the code round(80 count/(M - 1)) - 8 M. With
-pd high the vdd current falls below a microampere, the bench's 10 uA still
-enters ibias and about 2 uA flows in the vcmo divider between the reference
-sense pins. After pd falls the decimator holds the integrators in reset for
+pd high the vdd current is 0.014 uA at tt and 2.26 uA at ff_hot (powerdown
+bench, section 9), the bench's 10 uA still enters ibias and about 2 uA flows
+in the vcmo divider between the reference sense pins. After pd falls the decimator holds the integrators in reset for
 66 cycles (10 us), counted on every dclk edge with pd low whatever rst_n
 does, so the first code follows one conversion later (48.8 us at M = 256,
 87.6 us for a pair).
@@ -160,8 +160,12 @@ code on the edge of decision 255, which it does not count, and valid rises
 with the first whole conversion. A code is ready every 38.8 us. The start-up
 after the supply ramp (both OTA output common modes within 5 mV of vcmo)
 takes 4.70 us (tt) to 8.19 us (ss_cold), so rst_n must be held
-low for at least 10 us after the supply is up. Every conversion bench holds it
-for 66 cycles (10.0 us).
+low for at least 10 us after the supply is up. Only pd clears the decimator's
+wake-up hold, so a logic simulation that starts with unknown registers must
+also hold pd high for at least one dclk period before rst_n rises; with rst_n
+alone intrst, valid, code and count stay unknown there. On silicon a hold left
+by power-up ends within the 66 cycles of rst_n low. Every conversion bench
+holds rst_n low for 66 cycles (10.0 us).
 
 ## 5. Results
 
@@ -393,8 +397,9 @@ and compares every cycle with the model's decimator over 110 whole
 conversions and pairs: all ones and all zeros at every M (no wrap), random
 streams from a fixed seed, resets held and released mid-conversion,
 offset-cancelling pairs, osr and chop changed mid-conversion, and pd with its
-66-cycle hold. A reset test in Icarus starts every register unknown and checks
-every output bit for x or z during and after reset.
+66-cycle hold. A reset test in Icarus starts every register unknown, pulses pd
+while rst_n is low, and checks every output bit for x or z during and after
+reset.
 
 The stock OpenROAD flow takes the decimator to a routed layout on sky130hd.
 It repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners,
@@ -468,8 +473,8 @@ do not cancel, and the code keeps the INL of a single conversion. Noise that
 changes slowly against a conversion cancels like the offset, and white noise
 falls by sqrt(2) because the pair averages two conversions.
 
-Power-down is entered at any time and stops every current from vdd: the bias
-lines go to their rails, so every OTA tail and bias leg is off, clk is
+Power-down is entered at any time and stops every bias current from vdd: the
+bias lines go to their rails, so every OTA tail and bias leg is off, clk is
 stopped at the clock generator's input by a NOR with pd, so both phases rest
 low and the comparator rests in reset, and the decimator is held in reset.
 pd reaches the NORs of the clock generator directly, so a fall or rise of pd
