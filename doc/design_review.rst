@@ -473,4 +473,4 @@ that covers it.
        unknown; power-down current was given as under 1 uA at every corner.
      - Minor
      - Datasheet: pd high before rst_n rises there; 2.26 uA at ff_hot.
-     - Datasheet sections 2, 4, 12.
+     - Datasheet sections 2, 4, 10, 12.

@@ -380,6 +380,7 @@ latch jump). The table gives the CI runs.
 | 5d5b109 | 33 min 33 s | 9474 s (4123 s, 3972 s, 733 s, 647 s) | 199 min 37 s |
 | d5a08bb | 31 min 56 s | 9622 s (4350 s, 3763 s, 770 s, 740 s) | 197 min 33 s |
 | a2664cf | 31 min 40 s | 9353 s (4024 s, 3844 s, 749 s, 736 s) | 191 min 47 s |
+| 72ed9d8 | 31 min 11 s | 9612 s (4022 s, 4142 s, 827 s, 620 s) | 195 min 28 s |
 
 Commits 5d5b109 and d5a08bb held the clock generator's power-down flip-flop
 (about 4 % more CPU a conversion, note on the power-down runts), d5a08bb also
@@ -394,6 +395,10 @@ corner) in place of the model bench (50 s a corner). The startup and
 powerdown decks now take the conversions' largest step (conversion_step,
 10 ns in place of 2 ns), which cut them by 15 % and 21 % at tt with the same
 start-up time (4.70 us). The decimator flow runs on one thread.
+Commit 72ed9d8 has the circuits, logic and conversion decks of a2664cf
+(since then the op deck lost an unused parameter, and the rest changed
+documents, plot readers and the pending list); its system time was
+1 min 30 s, 197.0 CPU-minutes in all, 3.8 more than a2664cf.
 
 Two changes cut the CPU of every conversion: the clock generator has 72
 transistors in place of 106 and 8 stages from clk to phi1d in place of 11
@@ -544,6 +549,10 @@ commit a2664cf printed it (build/signoff/gibis/spec/values.csv of `.ci/run`
 on a clean clone). "transistors" means the kit's devices in ngspice, with
 gibis_int1 extracted in every bench that holds it and every other cell on its
 schematic; "logic, flow" means the decimator bench and the routed netlist.
+The later CI run of commit 72ed9d8 (the circuits, logic and conversion
+decks of a2664cf) ended the same way, printing 42 LSB and 67 counts in
+supply mismatch sample 2 and a total power of 220.35 uW; its values table
+was not kept, so its other rows are not compared here.
 
 | Row | Figures (where) | Unit | Netlist |
 |---|---|---|---|

@@ -101,11 +101,12 @@ For M cycles a conversion the code is round(160 B/(M - 1)) - 8 M, limited to
 forms count = B_A + (M (M - 1)/2 - B_B) from its two conversions, the second
 with the input exchanged, and the code round(80 count/(M - 1)) - 8 M. With
 pd high the vdd current is 0.014 uA at tt and 2.26 uA at ff_hot (powerdown
-bench, section 9), the bench's 10 uA still enters ibias and about 2 uA flows
-in the vcmo divider between the reference sense pins. After pd falls the decimator holds the integrators in reset for
-66 cycles (10 us), counted on every dclk edge with pd low whatever rst_n
-does, so the first code follows one conversion later (48.8 us at M = 256,
-87.6 us for a pair).
+bench with gibis_int1 extracted, CI run of section 5; section 9), the bench's
+10 uA still enters ibias and about 2 uA flows in the vcmo divider between the
+reference sense pins. After pd falls the decimator holds the integrators in
+reset for 66 cycles (10 us), counted on every dclk edge with pd low whatever
+rst_n does, so the first code follows one conversion later (48.8 us at
+M = 256, 87.6 us for a pair).
 
 ## 3. Operating conditions
 
